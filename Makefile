@@ -1,0 +1,41 @@
+# gasket-biquad
+
+PYTHON ?= python3
+CONFIG := signoff/biquad.toml
+BENCHES := function tune psrr noise thd stability startup ota
+CORNER ?= tt
+
+.PHONY: all setup results check test signoff pending margins clean
+
+all: results
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# every bench once at one corner, as figures
+results: setup
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+check: test signoff pending
+
+# VDS - VDSAT of every transistor of the whole circuit at one corner
+margins: setup
+	$(PYTHON) meas/margins.py probe build/margins/probe.inc
+	signoff sim benches/margins.toml margins --corner $(CORNER) --schematic > /dev/null
+	$(PYTHON) meas/margins.py report build/signoff/margins.sim.margins/spec/margins/$(CORNER)/run.log
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,27 @@
+* gasket_biquad top level
+.subckt gasket_biquad vdd vss vin vout vmid iref en tune0 tune1 tune2 tune3
+
+* bias and tuning
+Xdac vdd vss iref en tune0 tune1 tune2 tune3 itune ibref ibout tune_dac
+
+* mid-rail reference
+* Cmid with the bench's 10 kohm filters supply and digital noise off vmid (3 kHz corner).
+XCmid1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCmid2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCmid3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+Xref vdd vss vmid vref vref ibref en miller_buffer
+
+* filter
+Xcore vdd vss vin vref vo itune biquad_core
+
+* output buffer
+Xout vdd vss vo vout vout ibout en miller_buffer
+
+* wire loads, estimate
+CWvref vref vss 40f
+CWvo vo vss 20f
+CWvout vout vss 50f
+CWitune itune vss 15f
+CWibref ibref vss 15f
+CWibout ibout vss 15f
+.ends gasket_biquad
