@@ -1,0 +1,62 @@
+* Symmetrical OTA with level-shifted mirrors, current out of out = gm (inp - inn)
+.subckt ota_ls vdd vss inp inn out ntail
+
+* tail, four units of the core's tail array
+XT1 ns ntail vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ 300 um2 unit, 5 uA, weak inversion for low vdsat
+XT2 ns ntail vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XT3 ns ntail vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XT4 ns ntail vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+
+* input pair
+XINA da inp ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ wide for VGS headroom at fs_cold, offset
+XINB db inn ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* pfet mirror A
+XRAI1 vdd sai1 vdd sky130_fd_pr__res_high_po w=1 l=61  $ 0.1 V degeneration at 5 uA
+XMAI1 da gpa sai1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 5 uA unit, overdrive near 0.15 V
+XRAI2 vdd sai2 vdd sky130_fd_pr__res_high_po w=1 l=61
+XMAI2 da gpa sai2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRAO1 vdd sao1 vdd sky130_fd_pr__res_high_po w=1 l=61
+XMAO1 xa gpa sao1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRAO2 vdd sao2 vdd sky130_fd_pr__res_high_po w=1 l=61
+XMAO2 xa gpa sao2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSA gpa gpa da vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ level shifter, subthreshold
+XBA da vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shifter bias in
+XKA gpa ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shifter bias out, tail copy at 1/10
+XCA da gpa sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ bypass, several times the gate cap
+XCASA out vcp xa vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ cascode for output gain
+
+* pfet mirror B
+XRBI1 vdd sbi1 vdd sky130_fd_pr__res_high_po w=1 l=61
+XMBI1 db gpb sbi1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRBI2 vdd sbi2 vdd sky130_fd_pr__res_high_po w=1 l=61
+XMBI2 db gpb sbi2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRBO1 vdd sbo1 vdd sky130_fd_pr__res_high_po w=1 l=61
+XMBO1 xb gpb sbo1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRBO2 vdd sbo2 vdd sky130_fd_pr__res_high_po w=1 l=61
+XMBO2 xb gpb sbo2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSB gpb gpb db vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XBB db vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKB gpb ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCB db gpb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCASB dn vcp xb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* nfet mirror
+XNI1 dn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA unit
+XNI2 dn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO1 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNO2 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN gn gn dn vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ level shifter, subthreshold
+XBN gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shifter bias in
+XKN dn ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shifter bias out
+XCN dn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCASN out vcn xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ cascode
+
+* bias
+XKP vbp ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ source bias diode
+XKC vcp ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCPD vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pfet cascode gate
+XBC vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCND vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet cascode gate
+.ends ota_ls
