@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/biquad.toml
 BENCHES := function tune psrr noise thd stability startup ota
 CORNER ?= tt
+CODE ?= 8
 
 .PHONY: all setup results check test signoff pending margins clean
 
@@ -31,11 +32,11 @@ pending:
 
 check: test signoff pending
 
-# VDS - VDSAT of every transistor of the whole circuit at one corner
+# VDS - VDSAT of every transistor of the whole circuit at one corner and code
 margins: setup
 	$(PYTHON) meas/margins.py probe build/margins/probe.inc
-	signoff sim benches/margins.toml margins --corner $(CORNER) --schematic > /dev/null
-	$(PYTHON) meas/margins.py report build/signoff/margins.sim.margins/spec/margins/$(CORNER)/run.log
+	signoff sim benches/margins.toml margins --corner $(CORNER) --schematic --at code=$(CODE) --out build/margins/run > /dev/null
+	$(PYTHON) meas/margins.py report build/margins/run/spec/margins/$(CORNER)/run.log
 
 clean:
 	rm -rf build spec

@@ -9,7 +9,7 @@ XMEDP end enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 XMEDN end enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference diode
-XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.6 l=8 nf=41 ad=12.12 as=12.12 pd=95.77 ps=95.77 $ 40.8 units, 2 um fingers as in the DAC unit
+XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.6 l=8 nf=41 ad=12.12 as=12.12 pd=95.77 ps=95.77 $ 10 uA at 0.25 V overdrive
 
 * bias bus gating
 * With en low the bus is cut from the diode and pulled to vdd, so every output stops while the diode keeps the bench's current.
@@ -36,26 +36,27 @@ XMD3P code3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.2
 XMD3N code3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * base source
-* Ibase = 0.245 uA per 2 um of width (3.5 uA at w=28.6, r = 0.07). Retune Ibase here.
-XMBASE base pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.6 l=8 nf=13 ad=4.466 as=4.466 pd=34.86 ps=34.86 $ 14.3 units, sigma 0.6%
+* The diode sets 0.1225 uA per um of width, so one 2.8 um unit is 0.343 uA and the base of
+* 13 units is 4.46 uA (r = 1/13). Code 6 then gives 6.5 uA, the tt cutoff of 4 MHz.
+XMBASE base pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36.4 l=8 nf=13 ad=5.684 as=5.684 pd=43.26 ps=43.26 $ 13 units, sigma 0.5%
 XMSBASE itune enb base vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same stack as the code switches
 
 * binary sources, one unit is one LSB
-XMU0 bit0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 V overdrive, sigma 2.3% per unit
-XMU1A bit1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU1B bit1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU2A bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU2B bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU2C bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU2D bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU3A bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU3B bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU3C bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU3D bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU3E bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU3F bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU3G bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU3H bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU0 bit0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 0.343 uA at 0.25 V overdrive, sigma 1.8% per unit
+XMU1A bit1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU1B bit1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU2A bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU2B bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU2C bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU2D bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU3A bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU3B bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU3C bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU3D bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU3E bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU3F bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU3G bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMU3H bit3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * steering switches
 XMS0O itune codeb0 bit0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ saturated at low itune, acts as cascode
