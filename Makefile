@@ -36,7 +36,7 @@ check: test signoff pending
 margins: setup
 	$(PYTHON) meas/margins.py probe build/margins/probe.inc
 	signoff sim benches/margins.toml margins --corner $(CORNER) --schematic --at code=$(CODE) --out build/margins/run > /dev/null
-	$(PYTHON) meas/margins.py report build/margins/run/spec/margins/$(CORNER)/run.log
+	$(PYTHON) meas/margins.py report build/margins/run/spec/margins/$(CORNER)_code_$(CODE).0/run.log
 
 clean:
 	rm -rf build spec
