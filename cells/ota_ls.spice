@@ -12,14 +12,14 @@ XINA da inp ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=
 XINB db inn ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * pfet mirror A
-XRAI1 vdd sai1 vdd sky130_fd_pr__res_high_po w=1 l=61  $ 0.1 V degeneration at 5 uA
-XMAI1 da gpa sai1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 5 uA unit, overdrive near 0.15 V
-XRAI2 vdd sai2 vdd sky130_fd_pr__res_high_po w=1 l=61
-XMAI2 da gpa sai2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRAO1 vdd sao1 vdd sky130_fd_pr__res_high_po w=1 l=61
-XMAO1 xa gpa sao1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRAO2 vdd sao2 vdd sky130_fd_pr__res_high_po w=1 l=61
-XMAO2 xa gpa sao2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRAI1 vdd sai1 vdd sky130_fd_pr__res_high_po w=1 l=43  $ 0.07 V degeneration at 5 uA, all that 1.1 V at sf_cold leaves
+XMAI1 da gpa sai1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 5 uA unit in weak inversion, short for a low VSG at sf_cold, area kept for matching
+XRAI2 vdd sai2 vdd sky130_fd_pr__res_high_po w=1 l=43
+XMAI2 da gpa sai2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRAO1 vdd sao1 vdd sky130_fd_pr__res_high_po w=1 l=43
+XMAO1 xa gpa sao1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRAO2 vdd sao2 vdd sky130_fd_pr__res_high_po w=1 l=43
+XMAO2 xa gpa sao2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XSA gpa gpa da vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ level shifter, subthreshold
 XBA da vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shifter bias in
 XKA gpa ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shifter bias out, tail copy at 1/10
@@ -27,14 +27,14 @@ XCA da gpa sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ bypass, several times the gat
 XCASA out vcp xa vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ cascode for output gain
 
 * pfet mirror B
-XRBI1 vdd sbi1 vdd sky130_fd_pr__res_high_po w=1 l=61
-XMBI1 db gpb sbi1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRBI2 vdd sbi2 vdd sky130_fd_pr__res_high_po w=1 l=61
-XMBI2 db gpb sbi2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRBO1 vdd sbo1 vdd sky130_fd_pr__res_high_po w=1 l=61
-XMBO1 xb gpb sbo1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRBO2 vdd sbo2 vdd sky130_fd_pr__res_high_po w=1 l=61
-XMBO2 xb gpb sbo2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRBI1 vdd sbi1 vdd sky130_fd_pr__res_high_po w=1 l=43
+XMBI1 db gpb sbi1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRBI2 vdd sbi2 vdd sky130_fd_pr__res_high_po w=1 l=43
+XMBI2 db gpb sbi2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRBO1 vdd sbo1 vdd sky130_fd_pr__res_high_po w=1 l=43
+XMBO1 xb gpb sbo1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRBO2 vdd sbo2 vdd sky130_fd_pr__res_high_po w=1 l=43
+XMBO2 xb gpb sbo2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XSB gpb gpb db vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBB db vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKB gpb ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -46,7 +46,7 @@ XNI1 dn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XNI2 dn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO1 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO2 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN gn gn dn vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ level shifter, deep subthreshold: low VGS keeps the mirror input VDS near the output's
+XSN gn gn dn vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ level shifter, deep subthreshold, lifts the nfet mirror input VDS
 XBN gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shifter bias in
 XKN dn ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shifter bias out
 XCN dn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -56,7 +56,7 @@ XCASN out vcn xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20
 XKP vbp ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ source bias diode
 XKC vcp ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCPD vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pfet cascode gate, mirror output VSD near its input's so the ratio holds over the swing
+XCPD vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pfet cascode gate, sets the mirror output VSD near its input's
 XBC vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCND vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet cascode gate, mirror output VDS above its edge over the signal current
+XCND vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet cascode gate, nfet mirror ratio just under 1 to cancel the pfet mirrors' systematic offset
 .ends ota_ls
