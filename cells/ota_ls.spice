@@ -21,7 +21,7 @@ XMAO1 xa gpa sao1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9
 XRAO2 vdd sao2 vdd sky130_fd_pr__res_high_po w=1 l=43
 XMAO2 xa gpa sao2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XSA gpa gpa da vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ level shifter, subthreshold
-XBA da vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shifter bias in
+XBA da vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ shifter bias in
 XKA gpa ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shifter bias out, tail copy at 1/10
 XCA da gpa sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ bypass, several times the gate cap
 XCASA out vcp xa vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ cascode for output gain
@@ -36,27 +36,27 @@ XMBO1 xb gpb sbo1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9
 XRBO2 vdd sbo2 vdd sky130_fd_pr__res_high_po w=1 l=43
 XMBO2 xb gpb sbo2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XSB gpb gpb db vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XBB db vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBB db vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XKB gpb ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCB db gpb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCASB dn vcp xb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * nfet mirror
-XNI1 dn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA unit
-XNI2 dn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNO1 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNO2 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI1 dn gn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 5 uA unit, long for a ratio flat over the signal current
+XNI2 dn gn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNO1 xn gn vss vss sky130_fd_pr__nfet_01v8 w=5.9 l=6 ad=1.711 as=1.711 pd=12.38 ps=12.38  $ 1.7 % narrow: the B cascode drain sits 0.3 V under the A one, so the B mirror copies high
+XNO2 xn gn vss vss sky130_fd_pr__nfet_01v8 w=5.9 l=6 ad=1.711 as=1.711 pd=12.38 ps=12.38
 XSN gn gn dn vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ level shifter, deep subthreshold, lifts the nfet mirror input VDS
-XBN gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shifter bias in
+XBN gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ shifter bias in
 XKN dn ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shifter bias out
 XCN dn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCASN out vcn xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ cascode
 
 * bias
 XKP vbp ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ source bias diode
+XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ source bias diode, W/L of 4 keeps every bias source (XBC too) out of triode at ss_hot
 XKC vcp ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCPD vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pfet cascode gate, sets the mirror output VSD near its input's
-XBC vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCND vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet cascode gate, nfet mirror ratio just under 1 to cancel the pfet mirrors' systematic offset
+XBC vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCND vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet cascode gate, nfet mirror output VDS near its input's
 .ends ota_ls

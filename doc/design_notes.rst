@@ -1,0 +1,155 @@
+Design notes
+============
+
+Each failure we met while bringing up the first cut is kept here, with what
+caused it and what we changed. Figures are from schematic simulations with
+``signoff sim`` at the corner named, unless a note says otherwise.
+
+Typical cutoff away from code 6
+-------------------------------
+
+The first tuning DAC used 2 um binary units with a base of r = 0.07 and did
+not land the typical corner near code 6. We read the reference diode's
+current per micron of width from the operating point (0.1225 uA/um) and
+resized the base to 13 units of 2.8 um (r = 1/13). The ``tune`` run at tt then
+chose code 6 at 4.06 MHz with a 6.8 % largest step.
+
+OTA bench read an empty code
+----------------------------
+
+The OTA bench first looped over its three codes with a string variable, and
+``alterparam`` received an empty value. The three codes are now written out,
+and each figure is kept as a string across plots, because ``destroy all``
+drops every vector of the plot that made it.
+
+Buffer phase margin
+-------------------
+
+At tt the reference buffer had 29 degrees of phase margin and the output
+buffer 45 degrees (``stability``). The second-stage pfet was 44/0.75 um, and
+its gate capacitance at the first-stage output, together with the nulling
+resistor, put a pole below the unity-gain frequency. The 50 uA second stage
+also left the output pole low with the core's vref load.
+
+A first try with a longer nulling resistor (about 13 kohm) and a larger
+Miller capacitor made it worse (35 and 21 degrees), because the gate pole
+moved down with the resistor. We then doubled the second-stage current to
+100 uA, cut the pfet to 44/0.35 um (same W/L per unit current as the load, a
+quarter of the gate area) and set the nulling resistor near 9 kohm. The
+margins are now 64 and 80 degrees at tt, and at least 57.7 degrees at every
+corner. The supply current at tt rose from 365 uA to 465 uA, within the
+600 uA limit.
+
+Second harmonic from the OTA mirrors
+------------------------------------
+
+At tt the filter gave -36.2 dBc of THD at 100 mVpp, nearly all second
+harmonic. Below the cutoff OTA1 and OTA2 see equal and opposite differential
+inputs at the same common mode, so odd terms of the OTA's transfer cancel but
+an even term doubles. A DC sweep of one OTA showed an even term of
+5.2e-5 A/V^2 in its differential transfer.
+
+The cause was the mirror output devices, which sat 10 to 25 mV above their
+VDSsat (``make margins``), while the level-shifted inputs had about 65 mV.
+The pfet mirror ratio fell by 11 % over +-40 mV of input, and the B path's
+extra nfet mirror compressed by a different amount. We lowered the pfet
+cascode gate (XCPD l 4 to 5 um), raised the nfet cascode gate (XCND l 10 to
+18 um) and doubled the nfet level shifter (XSN w 40 to 80 um) to lift the
+nfet mirror's input VDS. The even term fell to 4.4e-6 A/V^2 and THD at tt to
+-42.2 dBc.
+
+The price is paid elsewhere. The OTA's phase lag at 4 MHz rose from 8.6 to
+9.6 degrees (the shifter's gate capacitance loads the nfet mirror), and the
+systematic output offset grew to about -0.24 uA. Four times the shifter width
+gave the lowest even term but 11.5 degrees of lag, so we kept twice.
+
+Degenerating the nfet mirror
+----------------------------
+
+To cut the OTA's random offset (1.5 mV sigma at tt, against a 0.45 mV budget
+per OTA) we tried 0.1 V of res_high_po degeneration under the nfet mirror, as
+the pfet mirrors have. The drop pushed the nfet mirror output into triode.
+The systematic offset became 1.26 uA, the gain fell to 48.6 dB, and the random
+offset did not improve (1.7 mV). We went back to the undegenerated mirror.
+The random offset stays open on the pending list.
+
+Headroom at sf_cold, high codes
+-------------------------------
+
+At sf_cold (slow pfet, 1.1 V, 0 C) the cutoff rose with the code up to code 8
+and then fell, and at code 15 the filter collapsed (3.2 dB of DC gain, 0.4 MHz
+cutoff). ``make margins CORNER=sf_cold CODE=15`` showed every OTA's pfet
+mirror output 60 to 85 mV inside triode and the level-shifter sinks with
+almost no VDS. At code 8 the mirror gate sat at 67 mV and the cascode gate at
+35 mV. The 5/1 um mirror devices needed 0.89 V of VSG at 7 uA, and with 0.1 to
+0.16 V of degeneration on top nothing was left of the 1.1 V supply.
+
+We made the mirror devices 10/0.5 um (same gate area, so the same matching
+and pole, but weak inversion and a lower VSG), cut the degeneration to 0.07 V
+at 5 uA, and shortened the pfet cascode gate diode (XCPD l 5 to 2 um) so the
+cascode gate follows the lower mirror. At sf_cold code 15 the mirror gate now
+sits at 0.19 V and the mirror output has 0.11 V of VSD, and the cutoff rises
+monotonically with the code at every corner.
+
+Second harmonic follows the output offset
+-----------------------------------------
+
+After the headroom change THD at tt was -33.9 dBc, again second harmonic,
+although one OTA's even term stayed small (4.8e-6 A/V^2). Running the ``thd``
+bench on four values of the nfet cascode gate length showed that the second
+harmonic follows the DC offset at the output, not the OTA's own curvature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - XCND l (um)
+     - vout offset at tt (mV)
+     - HD2 at tt (dBc)
+     - THD at sf_cold (dBc)
+   * - 18
+     - -4.2
+     - -34.0
+     - -33.8
+   * - 14
+     - -1.7
+     - -39.5
+     - -40.9
+   * - 12
+     - +0.5
+     - -55.0
+     - -46.9
+   * - 11
+     - +1.9
+     - -47.6
+     - -39.1
+
+The offset comes from the ratio of the A path (pfet mirror) against the B path
+(pfet mirror, then nfet mirror). The B cascode's drain sits near 0.3 V and the
+A cascode's at 0.6 V, so the B mirror copies about 1.1 % high at tt. An nfet
+mirror ratio just under 1 (XCND l = 12 um) cancels it. This is a systematic
+balance of two finite-output-resistance errors and it does not track every
+corner: at ss_hot the output offset is +5 mV and THD is -38.3 dBc, which
+stays on the pending list.
+
+Cutoff short at ss_hot
+----------------------
+
+With the new mirrors the typical cutoff needed code 10 and ss_hot reached
+only 3.73 MHz at code 15. We cut the common capacitor unit from 20 to 19 um
+square (10 % less capacitance, the C2:C1 count ratio unchanged). The tune
+run now picks code 6 at tt (4.05 MHz) and code 14 at ss_hot (4.00 MHz), and
+ff_cold still reaches down to 3.53 MHz at code 0.
+
+Random offset of the OTA
+------------------------
+
+The OTA's input-referred offset with mismatch is about 1.5 mV sigma at tt,
+against 0.45 mV for each of the four OTAs. We stepped 1 mV into the gate of
+each device of one OTA in turn and read the change in output current at tt.
+Weighted by one over the square root of the gate area, the pfet mirror
+devices and the undegenerated nfet mirror devices each give about a third of
+the variance, the input pair about a tenth, and the shifter bias devices the
+rest. Reaching 0.45 mV needs about ten times the mirror area, which puts the
+mirror poles near 10 MHz and the OTA's phase lag at 4 MHz far past its
+budget. The remedy belongs to the core's sizing (current, C1, C2 and mirror
+area scaled together) and stays on the pending list.
