@@ -91,45 +91,41 @@ cascode gate follows the lower mirror. At sf_cold code 15 the mirror gate now
 sits at 0.19 V and the mirror output has 0.11 V of VSD, and the cutoff rises
 monotonically with the code at every corner.
 
-Second harmonic follows the output offset
------------------------------------------
+Second harmonic at the corners
+------------------------------
 
-After the headroom change THD at tt was -33.9 dBc, again second harmonic,
-although one OTA's even term stayed small (4.8e-6 A/V^2). Running the ``thd``
-bench on four values of the nfet cascode gate length showed that the second
-harmonic follows the DC offset at the output, not the OTA's own curvature:
+After the headroom change THD at tt was -33.9 dBc, again second harmonic. We
+first balanced the OTA's systematic offset with the nfet cascode gate
+(XCND l = 12 um), which gave -48.2 dBc at tt. The whole ``signoff run`` then
+showed that this balance did not hold at the corners: THD -37.5 dBc at
+ff_cold and -38.3 dBc at ss_hot, and at ss_hot the longer XCND pushed the
+cascode-gate source XBC into triode, so the nfet cascode gate moved with the
+supply and ``psrr_100k`` fell from 42.6 to 24.9 dB.
 
-.. list-table::
-   :header-rows: 1
+The output's DC level turned out to be a poor guide. In the filter the DC
+offset of vo against vin stays under 2 mV, and most of the mean shift seen at
+vout is rectified second harmonic plus the output buffer's own offset. The
+measure that tracks THD is the even coefficient of one OTA's differential
+transfer, taken from a DC sweep at each corner. It comes from mirror ratios
+that change with the signal current. The pfet mirrors of the A and B paths
+compress alike and cancel, but the extra nfet mirror of the B path does not.
 
-   * - XCND l (um)
-     - vout offset at tt (mV)
-     - HD2 at tt (dBc)
-     - THD at sf_cold (dBc)
-   * - 18
-     - -4.2
-     - -34.0
-     - -33.8
-   * - 14
-     - -1.7
-     - -39.5
-     - -40.9
-   * - 12
-     - +0.5
-     - -55.0
-     - -46.9
-   * - 11
-     - +1.9
-     - -47.6
-     - -39.1
+The fix has three parts:
 
-The offset comes from the ratio of the A path (pfet mirror) against the B path
-(pfet mirror, then nfet mirror). The B cascode's drain sits near 0.3 V and the
-A cascode's at 0.6 V, so the B mirror copies about 1.1 % high at tt. An nfet
-mirror ratio just under 1 (XCND l = 12 um) cancels it. This is a systematic
-balance of two finite-output-resistance errors and it does not track every
-corner: at ss_hot the output offset is +5 mV and THD is -38.3 dBc, which
-stays on the pending list.
+- The nfet mirror units went from 2/2 to 6/6 um, so their ratio stays flat
+  over the signal current (and their mismatch falls).
+- The bias sources from vbp (XBP, XBA, XBB, XBN, XBC) went from W/L = 1 to 4,
+  which halves their overdrive and keeps XBC saturated at ss_hot.
+- The B cascode's drain sits near 0.3 V and the A cascode's at 0.6 V, so the B
+  pfet mirror copies about 1.6 % high at every corner. The nfet mirror output
+  units are drawn 1.7 % narrower (5.9 um) to cancel it.
+
+The even coefficient at code 8 is now below 1.2e-5 A/V^2 at every corner
+(5.2e-5 in the first cut) and the systematic output offset is within 44 nA.
+THD is -45.2 dBc at tt, -46.1 at ss_hot, -47.2 at fs_cold and -40.0 at
+sf_cold. ff_cold stays at -35.9 dBc. There the search picks code 1, where the
+even coefficient is 3.0e-5 A/V^2, so the low-current end of the range still
+needs work. ``psrr_100k`` is 36.6 dB at ss_hot.
 
 Cutoff short at ss_hot
 ----------------------
