@@ -6,7 +6,7 @@ BENCHES := function tune psrr noise thd stability startup ota
 CORNER ?= tt
 CODE ?= 8
 
-.PHONY: all setup results check test signoff pending margins clean
+.PHONY: all setup results check test signoff pending margins plots clean
 
 all: results
 
@@ -37,6 +37,10 @@ margins: setup
 	$(PYTHON) meas/margins.py probe build/margins/probe.inc
 	signoff sim benches/margins.toml margins --corner $(CORNER) --schematic --at code=$(CODE) --out build/margins/run > /dev/null
 	$(PYTHON) meas/margins.py report build/margins/run/spec/margins/$(CORNER)_code_$(CODE).0/run.log
+
+# cutoff against code at every corner, from the last signoff run
+plots: setup
+	$(PYTHON) doc/plot_cutoff.py build/signoff/biquad/spec doc/cutoff_vs_code.png
 
 clean:
 	rm -rf build spec

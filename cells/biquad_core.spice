@@ -10,30 +10,29 @@ XOTA3 vdd vss vx vref vo itune ota_ls
 XOTA4 vdd vss vref vx vx itune ota_ls
 
 * C1 units
-XC1U1 vx vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ one common unit for C1 and C2, so Q rests on the count ratio 16:7
-XC1U2 vx vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC1U3 vx vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC1U4 vx vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC1U5 vx vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC1U6 vx vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC1U7 vx vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC1U1 vx vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4  $ one common unit for C1 and C2, so Q rests on the count ratio 16:6, set below Butterworth for the OTA lag
+XC1U2 vx vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC1U3 vx vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC1U4 vx vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC1U5 vx vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC1U6 vx vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 * C2 units
-XC2U1 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ unit sized so ss_hot reaches 3.8 MHz at code 15
-XC2U2 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U3 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U4 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U5 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U6 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U7 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U8 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U9 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U10 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U11 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U12 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U13 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U14 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U15 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2U16 vo vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XC2U1 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4  $ unit sized to leave one spare code at ss_hot and two at ff_cold
+XC2U2 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U3 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U4 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U5 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U6 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U7 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U8 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U9 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U10 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U11 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U12 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U13 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U14 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U15 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XC2U16 vo vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 
 * wire loads, estimate
 CWVX vx vss 50f

@@ -127,6 +127,22 @@ sf_cold. ff_cold stays at -35.9 dBc. There the search picks code 1, where the
 even coefficient is 3.0e-5 A/V^2, so the low-current end of the range still
 needs work. ``psrr_100k`` is 36.6 dB at ss_hot.
 
+Phase lag from the 6/6 nfet mirror
+----------------------------------
+
+The 6/6 um nfet mirror loaded its own gate node with nine times the gate
+capacitance. The ``ota`` bench showed 14 to 16 degrees of lag at 4 MHz (8.6
+before), and the whole run showed ``peaking`` at 0.7 to 1.0 dB. We kept the
+flat ratio with a smaller gate: the mirror units are now 2.5/2 um (W/L 1.25,
+so the same overdrive as 6/6 at a fifth of the gate), and the output units
+2.46/2 um for the same 1.6 % trim of the B path. The lag at code 8 fell to
+8.7 to 10.1 degrees over the corners and THD improved at every corner
+(``signoff run``: -48.4 dBc at tt, -50.2 at ss_hot, -45.3 at sf_cold, -47.8
+at fs_cold). ff_cold rose from -35.9 to -39.7 dBc, still 0.3 dB short of the
+limit. This is the third recorded attempt on ``thd`` at ff_cold; the row stays
+on the pending list with -39.7 dBc, nearly all second harmonic (-40.3 dBc)
+from the even term at the low codes that ff_cold picks.
+
 Cutoff short at ss_hot
 ----------------------
 
@@ -139,8 +155,9 @@ ff_cold still reaches down to 3.53 MHz at code 0.
 Random offset of the OTA
 ------------------------
 
-The OTA's input-referred offset with mismatch is about 1.5 mV sigma at tt,
-against 0.45 mV for each of the four OTAs. We stepped 1 mV into the gate of
+The OTA's input-referred offset with mismatch was about 1.5 mV sigma at tt
+in the earlier cuts and is 2.2 mV with the 2.5/2 um nfet mirror
+(``ota_offset_mismatch``), against 0.45 mV for each of the four OTAs. We stepped 1 mV into the gate of
 each device of one OTA in turn and read the change in output current at tt.
 Weighted by one over the square root of the gate area, the pfet mirror
 devices and the undegenerated nfet mirror devices each give about a third of
@@ -148,4 +165,19 @@ the variance, the input pair about a tenth, and the shifter bias devices the
 rest. Reaching 0.45 mV needs about ten times the mirror area, which puts the
 mirror poles near 10 MHz and the OTA's phase lag at 4 MHz far past its
 budget. The remedy belongs to the core's sizing (current, C1, C2 and mirror
-area scaled together) and stays on the pending list.
+area scaled together) and stays on the pending list. ``thd_mismatch`` fails
+with it: 6 of 10 samples are above -40 dBc, the worst at -29.9 dBc.
+
+Peaking under mismatch
+----------------------
+
+With C1:C2 at 7:16 units the OTA lag raised the effective Q to about 0.82.
+``peaking`` held at every corner (0.38 dB at most), but ``peaking_mismatch``
+reached 0.61 dB in 3 of 10 samples at tt. We cut C1 to 6 units, which lowers
+Q by 7.4 %, and enlarged the common unit from 19 to 19.4 um square to bring
+the cutoff back into the code range, because the lower Q also lowers the
+-3 dB frequency against the natural frequency. A first try with a 19.75 um
+unit left ss_hot at code 15 with no spare code. In the whole run the peaking
+is now 0.10 dB at most over the corners and 0.26 dB at most over the
+mismatch samples. tt picks code 6 (3.98 MHz), ss_hot code 14 (4.03 MHz) and
+ff_cold code 2 (3.97 MHz).

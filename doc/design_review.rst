@@ -6,7 +6,8 @@ specification, the plan and the kit's device cards. A second reading of the
 fixed plan added two cases (R2-1 and R2-2). Every case below was worked through
 with numbers. The table gives the failing case, its severity, the fix taken
 into the design and the run that covers it. A run marked *not built yet* does
-not exist in the project, and its case stays open on ``signoff/pending``.
+not exist in the project, and its case stays open on ``signoff/pending``. Figures
+quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -32,14 +33,15 @@ not exist in the project, and its case stays open on ``signoff/pending``.
      - One nfet_01v8 diode in the core feeds all four tails from one
        common-centroid array of at least 300 um² a device. pfet mirrors are
        degenerated with res_high_po.
-     - ``dc_gain_mismatch`` (10 samples); the ``ota`` bench prints gm for the
-       σ(gm1/gm2) estimate.
+     - ``dc_gain_mismatch`` (10 samples, -0.30 dB at worst); the ``ota``
+       bench prints gm. The common-centroid layout is *not built yet*.
    * - DR-3
      - Matching-sized lvt mirrors put the mirror pole near 11 MHz and the
        filter peaks by 3 dB.
      - serious
-     - Degenerated mirrors with poles near 40 MHz, and C1/C2 set for
-       0.70 ≤ Q ≤ 0.78 over codes and corners.
+     - Degenerated pfet mirrors, a small-gate nfet mirror (2.5/2 um), and
+       C1:C2 at 6:16 units, so the OTA's 8.7 to 10.1° of lag lifts Q to
+       near Butterworth. Peaking is 0.10 dB at most over the corners.
      - ``peaking``, ``peaking_mismatch``; the ``ota`` bench prints the phase of
        gm at 4 MHz.
    * - DR-4
@@ -52,7 +54,9 @@ not exist in the project, and its case stays open on ``signoff/pending``.
      - The symmetrical OTA's two unequal paths give a second-order term that
        adds in OTA1 and OTA2. At 40 dB of OTA gain THD is -37 dBc when cold.
      - serious
-     - OTA gain of at least 52 dB at 0 °C.
+     - OTA gain of at least 52 dB at 0 °C. Not reached yet: the ``ota``
+       bench gives 45.8 to 50.5 dB. THD is met at four corners and misses
+       by 0.3 dB at ff_cold, where it is on ``signoff/pending``.
      - ``thd`` at sf_cold, fs_cold and ff_cold; the ``ota`` bench prints its
        DC gain.
    * - DR-6
@@ -90,20 +94,25 @@ not exist in the project, and its case stays open on ``signoff/pending``.
      - With 30 MHz of GBW the output buffer's supply rejection at 1 MHz is
        27 to 29.5 dB.
      - moderate
-     - GBW of at least 45 MHz at ss_hot.
+     - GBW of at least 45 MHz at ss_hot. ``psrr_1m`` still misses at
+       ss_hot (27.6 dB, stretch) and is listed.
      - ``psrr_1m`` (stretch), ``pm_out_buffer``.
    * - R2-1
      - A random offset into vx of σ = 2 mV gives about 0.8 % of HD2 per
        sample, so all ten ``thd_mismatch`` samples pass with odds near 9 %.
      - serious
-     - Offset budgeted at σ ≤ 0.9 mV for each OTA, with the pair moved towards
-       moderate inversion and larger mirrors.
-     - ``thd_mismatch`` (10 samples).
+     - Budgeted at σ ≤ 0.9 mV into vx, so 0.45 mV for each of the four OTAs.
+       Not met yet: one OTA has 2.2 mV at tt, and 6 of 10 ``thd_mismatch``
+       samples are above -40 dBc. Reaching the budget needs the core's
+       current, C1, C2 and mirror area scaled together, and stays open.
+     - ``ota_offset_mismatch`` (own row, 10 samples) and ``thd_mismatch``,
+       both on ``signoff/pending``.
    * - R2-2
      - The 8 % code step was never checked with mismatch. A 1 um² LSB source
        has σ near 11 %, so parts would ship with steps above 8 %.
      - serious
-     - Each binary source and the base budgeted at σ ≤ 2.5 % of its own
-       current. The step at code 0 was cut to 7 % (r = 0.07), which still
-       gives a range of 2.05.
-     - ``code_step_mismatch``, a row of the project's own (10 samples).
+     - The DAC's LSB unit is 2.8/8 um (22 um², σ about 1.8 % of its current)
+       and the base is 13 such units, so r = 1/13 and the largest nominal
+       step is 7.1 % at ff_cold.
+     - ``code_step_mismatch`` (own row, 10 samples at tt), met with 6.96 %
+       at most.
