@@ -36,6 +36,7 @@ Xota vdd 0 inp inn out itune ota_ls
 
 .control
 * i(vout) is the current out of the OTA into the held output
+* The codes are written out because alterparam read an empty value from a loop variable.
 let gms = vector(3)
 alterparam code = 0
 reset
