@@ -1,12 +1,13 @@
 # gasket-biquad
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/biquad.toml
 BENCHES := function tune psrr noise thd stability startup ota
 CORNER ?= tt
 CODE ?= 8
 
-.PHONY: all setup results check test signoff pending margins plots clean
+.PHONY: all setup results check test signoff pending margins plots layout clean
 
 all: results
 
@@ -41,6 +42,11 @@ margins: setup
 # cutoff against code at every corner, from the last signoff run
 plots: setup
 	$(PYTHON) doc/plot_cutoff.py build/signoff/biquad/spec doc/cutoff_vs_code.png
+
+# biquad core layout, drawn by klayout.db
+layout:
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/biquad_core.py build/layout/biquad_core.gds
 
 clean:
 	rm -rf build spec

@@ -7,7 +7,7 @@ ota: one ota_ls biased as in the core, gm against code, phase at 4 MHz, gain and
 .param bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)}
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} ac 0
 Iref iref 0 10u
 
 * static pins through 1 kohm
@@ -73,6 +73,8 @@ reset
 op
 let offset_na = i(vout)*1e9
 let offset_mv = i(vout)/const.gms[1]*1e3
+let pair_vgs = v(inp) - v(xota.ns)
+set pair_vgs_s = "$&pair_vgs"
 set offset_na_s = "$&offset_na"
 set offset_mv_s = "$&offset_mv"
 destroy all
@@ -89,14 +91,25 @@ alter @vout[acmag] = 1
 ac lin 1 1k 1k
 let rout = 1/abs(real(i(vout)))
 let gain_db = 20*log10(const.gms[1]*rout)
+set gain_s = "$&gain_db"
+destroy all
+
+* supply ripple alone, referred to the input
+alter @vout[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 100k 100k
+let supply_mv_v = abs(i(vout))/const.gms[1]*1e3
+set supply_s = "$&supply_mv_v"
 
 echo "gm0_us = $&const.gm0_us"
 echo "gm8_us = $&const.gm8_us"
 echo "gm15_us = $&const.gm15_us"
 echo "gm_ratio = $&const.gm_ratio"
 echo "phase_lag_4m_deg = $lag_s"
-echo "gain_db = $&gain_db"
+echo "gain_db = $gain_s"
 echo "offset_na = $offset_na_s"
 echo "offset_mv = $offset_mv_s"
+echo "supply_mv_per_v = $supply_s"
+echo "pair_vgs = $pair_vgs_s"
 .endc
 .end

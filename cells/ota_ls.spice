@@ -8,8 +8,8 @@ XT3 ns ntail vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 p
 XT4 ns ntail vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * input pair
-XINA da inp ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ wide for VGS headroom at fs_cold, offset
-XINB db inn ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XINA da inp ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ wide and short for VGS headroom at fs_cold; l=0.5 gains nothing, the lvt threshold rises at short L
+XINB db inn ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * pfet mirror A
 XRAI1 vdd sai1 vdd sky130_fd_pr__res_high_po w=1 l=43  $ 0.07 V degeneration at 5 uA, all that 1.1 V at sf_cold leaves
@@ -50,7 +50,7 @@ XSN gn gn dn vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 
 XBN gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ shifter bias in
 XKN dn ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shifter bias out
 XCN dn gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCASN out vcn xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ cascode
+XCASN out vcn xn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ lvt cascode, leaves the gate bias source room at ss_hot
 
 * bias
 XKP vbp ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -58,5 +58,5 @@ XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=
 XKC vcp ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCPD vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pfet cascode gate, sets the mirror output VSD near its input's
 XBC vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XCND vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nfet cascode gate, nfet mirror output VDS near its input's
+XCND vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt like the cascode, so it tracks it; sets the nfet mirror output VDS near its input's
 .ends ota_ls

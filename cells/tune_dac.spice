@@ -9,7 +9,7 @@ XMEDP end enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 XMEDN end enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference diode
-XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.6 l=8 nf=41 ad=12.12 as=12.12 pd=95.77 ps=95.77 $ 10 uA at 0.25 V overdrive
+XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=8 nf=51 ad=15.08 as=15.08 pd=119.2 ps=119.2 $ 10 uA at 0.25 V overdrive
 
 * bias bus gating
 * With en low the bus is cut from the diode and pulled to vdd, so every output stops while the diode keeps the bench's current.
@@ -69,9 +69,9 @@ XMS3O itune codeb3 bit3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.5
 XMS3D vss code3 bit3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * buffer biases
-XMIBR sref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.6 l=8 nf=41 ad=12.12 as=12.12 pd=95.77 ps=95.77 $ 1:1 copy of the diode
+XMIBR sref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=8 nf=51 ad=15.08 as=15.08 pd=119.2 ps=119.2 $ 1:1 copy of the diode
 XMSBR ibref enb sref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIBO sout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.6 l=8 nf=41 ad=12.12 as=12.12 pd=95.77 ps=95.77 $ 1:1 copy of the diode
+XMIBO sout pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=8 nf=51 ad=15.08 as=15.08 pd=119.2 ps=119.2 $ 1:1 copy of the diode
 XMSBO ibout enb sout vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends tune_dac
