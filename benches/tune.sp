@@ -38,5 +38,10 @@ echo "step_pct = $&step"
 echo "gain_db = $&g1k"
 echo "peaking_db = $&peak"
 echo "q = $&q"
+
+* output offset against the input at DC
+op
+let offset_mv = (v(vout) - v(vin))*1e3
+echo "offset_mv = $&offset_mv"
 .endc
 .end

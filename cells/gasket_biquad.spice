@@ -5,10 +5,12 @@
 Xdac vdd vss iref en tune0 tune1 tune2 tune3 itune ibref ibout tune_dac
 
 * mid-rail reference
-* Cmid with the bench's 10 kohm filters supply and digital noise off vmid (3 kHz corner).
+* Cmid holds the kT/C noise of the bench's 10 kohm near 25 uV rms, which vref passes to vo
+* above the cutoff. With 10 kohm its corner is about 2.4 MHz, so it does not filter vmid ripple in band.
 XCmid1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCmid2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCmid3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCmid4 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 Xref vdd vss vmid vref vref ibref en miller_buffer
 
 * filter
