@@ -7,7 +7,7 @@ BENCHES := function tune psrr noise thd stability startup ota
 CORNER ?= tt
 CODE ?= 8
 
-.PHONY: all setup results check test signoff pending margins plots layout clean
+.PHONY: all setup results check test signoff pending margins plots large-signal crossings layout clean
 
 all: results
 
@@ -42,6 +42,14 @@ margins: setup
 # cutoff against code at every corner, from the last signoff run
 plots: setup
 	$(PYTHON) doc/plot_cutoff.py build/signoff/biquad/spec doc/cutoff_vs_code.png
+
+# gain and THD of 100 mVpp tones at 1, 2, 4 and 8 MHz at tt, into doc/large_signal.rst
+# It reads the records that signoff writes in build/large_signal/spec/large_signal/tt.
+large-signal: setup
+	mkdir -p build
+	signoff sim benches/large_signal.toml large_signal --corner tt --samples 0 --out build/large_signal > build/large_signal.txt 2>&1; \
+	status=$$?; $(PYTHON) meas/large_signal.py build/large_signal/spec/large_signal/tt doc/large_signal.rst \
+	  --status $$status --log build/large_signal.txt --command "make large-signal"
 
 # biquad core layout, drawn by klayout.db
 layout:
