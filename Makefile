@@ -51,6 +51,10 @@ large-signal: setup
 	status=$$?; $(PYTHON) meas/large_signal.py build/large_signal/spec/large_signal/tt doc/large_signal.rst \
 	  --status $$status --log build/large_signal.txt --command "make large-signal"
 
+# each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
+crossings: setup
+	benches/crossings.sh
+
 # biquad core layout, drawn by klayout.db
 layout:
 	mkdir -p build/layout

@@ -181,3 +181,83 @@ unit left ss_hot at code 15 with no spare code. In the whole run the peaking
 is now 0.10 dB at most over the corners and 0.26 dB at most over the
 mismatch samples. tt picks code 6 (3.98 MHz), ss_hot code 14 (4.03 MHz) and
 ff_cold code 2 (3.97 MHz).
+
+Input OTAs moved in parallel
+----------------------------
+
+With OTA1 on (vin, vref) and OTA2 on (vref, vo), each OTA carried the whole
+input as a differential signal, and the OTA's even term and random offset added
+in the two instead of cancelling. THD stayed at -39.7 dBc at ff_cold after three
+attempts, and 6 of 10 mismatch samples at tt were above -40 dBc. OTA1 and OTA2
+now both take (vin, vo) and drive vx in parallel, so they see only the error
+vin - vo, and C2 went from 16 to 33 units to keep Q. ``signoff sim ... thd``
+on the schematic then gave -62 to -66 dBc at tt, ss_hot and ff_cold, -55.8 dBc
+at fs_cold, and -63.9 dBc at worst over the ten samples at tt.
+
+Supply ripple through the nfet cascode gate
+-------------------------------------------
+
+The ``ota`` bench now prints the OTA's supply sensitivity referred to its
+input (AC on vdd, inputs at 0.6 V, output held). It read 4.0 mV/V at ss_hot and
+4.1 mV/V at fs_cold against 2.5 mV/V. Probing the AC ripple on every inner node
+at ss_hot showed the nfet cascode gate vcn carrying 52 % of the ripple and the
+nfet mirror output xn 42 %. The cascode (nfet_01v8, 0.69 V of VGS at ss_hot,
+with its body effect) needed vcn at 1.0 V, which left its pfet bias source XBC
+0.1 V of VSD at 1.1 V, in triode, so vcn followed vdd and moved the nfet
+mirror's output current.
+
+Both the cascode XCASN and its gate diode XCND are now nfet_01v8_lvt, which
+drops vcn to 0.80 to 0.91 V. The diode's length sets the mirror output's VDS
+against its input's and with it the OTA's systematic offset (5.5 nA per mV).
+We stepped it over 4, 6, 10, 11 and 12 um, and 10 um keeps the offset within
+4 to 43 nA at code 8 over the corners. The sensitivity is now 0.17 to 0.38 mV/V
+and ``psrr_100k`` of the whole filter rose from 32.1 to 49.5 dB at ss_hot.
+
+Cutoff range after the rewiring
+-------------------------------
+
+Shortening the input pair from 2 to 1 um (see below) raised gm by 7 % and lost
+the ff_cold search its spare code at the fast end (4.05 MHz at code 0). Rather
+than spend more capacitor area we cut every DAC current to 0.8 of the
+reference by making the reference diode and the two buffer-bias copies
+1.25 times wider (the buffer currents are unchanged). With C1:C2 at 6:33 units
+of 17.5 um the codes now span 3.59 to 7.33 MHz at ff_cold and 2.39 to 4.59 MHz
+at ss_hot, Q is 0.726 to 0.752 on the schematic, and the supply current at tt
+fell from 469 to 419 uA. The largest code step grew to 7.42 % at ff_cold,
+because gm now follows the tail current more closely.
+
+Pair VGS at fs_cold
+-------------------
+
+The input pair's VGS at the 0.6 V common mode is 0.51 V at fs_cold, where the
+plan asks for at most 0.40 V so that the tail keeps 0.15 V at the trough of a
+100 mVpp input. The pair runs in moderate inversion (gm/ID near 14), and the lvt
+threshold at 0 C sets most of the VGS. Three attempts, all on the ``ota`` bench
+at code 8:
+
+- Length 2 to 1 and 0.5 um at 80 um: 0.517, 0.513 and 0.517 V. The lvt
+  threshold rises at short length and takes back what W/L gives. We kept 1 um,
+  which cut the OTA's phase lag at 4 MHz by 0.7 degrees.
+- Width doubled to 160 um at 1 um: 0.491 V, with 1.2 degrees more lag from the
+  drain capacitance on the mirror inputs. Not kept.
+- Tail current cut to 0.8 (the DAC change above): 0.506 V.
+
+Reaching 0.40 V needs roughly thirty times the W/L in weak inversion, so the row
+stays open with 0.506 V. The case it guards is covered directly: THD at fs_cold
+is -55.8 dBc, and -52.0 dBc at worst over ten mismatch samples there.
+
+Large tones near the cutoff
+---------------------------
+
+``make large-signal`` records 100 mVpp tones at 1, 2, 4 and 8 MHz at tt. At
+4 MHz the gain is -6.1 dB instead of -3 dB and THD is -25 dBc, and at 2 MHz THD
+is -24 dBc. At the cutoff vx swings by twice the input, because two input OTAs
+drive it against one damping OTA, and OTA3 must also drive C2 with about 90 % of
+its tail current.
+
+We kept OTA4 at one tail. Doubling it would halve vx's swing and let C1:C2 go
+to 12:17 units at the same Q and cutoff, but it takes a fifth OTA instance (an
+own subcircuit is never given m), a quarter more core current, and breaks the
+2 x 2 common-centroid quad of the layout. The specification's THD row is at
+100 kHz, where vx swings by only about a thirtieth of the input, so the
+compression near the cutoff is recorded and stated for the user instead.

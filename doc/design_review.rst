@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed by reading before any circuit was drawn, from the
 specification, the plan and the kit's device cards. A second reading of the
-fixed plan added two cases (R2-1 and R2-2). Every case below was worked through
-with numbers. The table gives the failing case, its severity, the fix taken
+fixed plan added two cases (R2-1 and R2-2), and a review of the first cut, with
+its whole ``signoff run`` repeated and the supply ripple probed on every inner
+node, added R1 to R13. Every case below was worked through with numbers. The table gives the failing case, its severity, the fix taken
 into the design and the run that covers it. A run marked *not built yet* does
 not exist in the project, and its case stays open on ``signoff/pending``. Figures
 quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
@@ -33,17 +34,18 @@ quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
      - One nfet_01v8 diode in the core feeds all four tails from one
        common-centroid array of at least 300 um² a device. pfet mirrors are
        degenerated with res_high_po.
-     - ``dc_gain_mismatch`` (10 samples, -0.30 dB at worst); the ``ota``
-       bench prints gm. The common-centroid layout is *not built yet*.
+     - ``dc_gain_mismatch`` (10 samples); the ``ota`` bench prints gm. The
+       common-centroid tail array is in the core layout (``signoff run
+       signoff/core.toml``).
    * - DR-3
      - Matching-sized lvt mirrors put the mirror pole near 11 MHz and the
        filter peaks by 3 dB.
      - serious
      - Degenerated pfet mirrors, a small-gate nfet mirror (2.5/2 um), and
-       C1:C2 at 6:16 units, so the OTA's 8.7 to 10.1° of lag lifts Q to
-       near Butterworth. Peaking is 0.10 dB at most over the corners.
-     - ``peaking``, ``peaking_mismatch``; the ``ota`` bench prints the phase of
-       gm at 4 MHz.
+       C1:C2 below Butterworth (6:33 units), so the OTA's lag lifts Q into
+       0.70 to 0.78.
+     - ``peaking``, ``peaking_mismatch``, ``q_window`` (own row); the ``ota``
+       bench prints the phase of gm at 4 MHz.
    * - DR-4
      - A model without the OTA's phase lag reads the cutoff 7 to 11 % low.
      - serious
@@ -54,9 +56,9 @@ quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
      - The symmetrical OTA's two unequal paths give a second-order term that
        adds in OTA1 and OTA2. At 40 dB of OTA gain THD is -37 dBc when cold.
      - serious
-     - OTA gain of at least 52 dB at 0 °C. Not reached yet: the ``ota``
-       bench gives 45.8 to 50.5 dB. THD is met at four corners and misses
-       by 0.3 dB at ff_cold, where it is on ``signoff/pending``.
+     - OTA gain of at least 52 dB at 0 °C, not reached (``ota_gain`` is a
+       stretch row). R1 removed the mechanism: OTA1 and OTA2 now see the
+       error vin - vo in parallel, and THD is met at every corner.
      - ``thd`` at sf_cold, fs_cold and ff_cold; the ``ota`` bench prints its
        DC gain.
    * - DR-6
@@ -70,8 +72,8 @@ quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
      - The C1 current leaves a third harmonic of -45 to -48 dBc even with
        perfect matching, and -25 to -30 dBc at 200 mVpp.
      - moderate
-     - THD budgeted at -43 dBc at the worst corner. The 200 mVpp row is a
-       stretch row and is expected to stay unmet.
+     - THD budgeted at -43 dBc at the worst corner. With OTA1 and OTA2 in
+       parallel (R1) the 200 mVpp stretch row is met as well.
      - ``thd``, ``thd_200mvpp``.
    * - DR-8
      - The supply-current budget used code-7 currents while stating code 15.
@@ -94,25 +96,113 @@ quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
      - With 30 MHz of GBW the output buffer's supply rejection at 1 MHz is
        27 to 29.5 dB.
      - moderate
-     - GBW of at least 45 MHz at ss_hot. ``psrr_1m`` still misses at
-       ss_hot (27.6 dB, stretch) and is listed.
+     - Indirect compensation of both buffers, through a cascode node on the
+       load side of the first stage (R2, R13).
      - ``psrr_1m`` (stretch), ``pm_out_buffer``.
    * - R2-1
      - A random offset into vx of σ = 2 mV gives about 0.8 % of HD2 per
        sample, so all ten ``thd_mismatch`` samples pass with odds near 9 %.
      - serious
-     - Budgeted at σ ≤ 0.9 mV into vx, so 0.45 mV for each of the four OTAs.
-       Not met yet: one OTA has 2.2 mV at tt, and 6 of 10 ``thd_mismatch``
-       samples are above -40 dBc. Reaching the budget needs the core's
-       current, C1, C2 and mirror area scaled together, and stays open.
-     - ``ota_offset_mismatch`` (own row, 10 samples) and ``thd_mismatch``,
-       both on ``signoff/pending``.
+     - First budgeted at 0.45 mV for each OTA and missed (2.2 mV). R1 removes
+       the mechanism: the offset now only moves the output's DC level.
+       ``ota_offset_mismatch`` stays as it was and stays open on
+       ``signoff/pending``.
+     - ``thd_mismatch`` (met), ``ota_offset_mismatch`` (own row, open).
    * - R2-2
      - The 8 % code step was never checked with mismatch. A 1 um² LSB source
        has σ near 11 %, so parts would ship with steps above 8 %.
      - serious
      - The DAC's LSB unit is 2.8/8 um (22 um², σ about 1.8 % of its current)
-       and the base is 13 such units, so r = 1/13 and the largest nominal
-       step is 7.1 % at ff_cold.
+       and the base is 13 such units, so r = 1/13. The largest nominal step
+       is 7.4 % at ff_cold.
      - ``code_step_mismatch`` (own row, 10 samples at tt), met with 6.96 %
        at most.
+   * - R1
+     - OTA1 (vin, vref) and OTA2 (vref, vo) each carried the whole input, so
+       the OTA's even term and its random offset added: -39.7 dBc at ff_cold
+       and 6 of 10 mismatch samples over -40 dBc.
+     - serious
+     - OTA1 and OTA2 in parallel on (vin, vo) into vx, C2 resized for Q.
+     - ``thd``, ``thd_mismatch``, ``thd_200mvpp`` (stretch).
+   * - R2
+     - Supply rejection had 2.1 dB of margin at ss_hot (32.1 dB), set by the
+       core's OTAs, and 27.6 dB at 1 MHz from the output buffer.
+     - serious
+     - The nfet cascode gate's source sat in triode at ss_hot and carried the
+       supply into the nfet mirror. The cascode and its gate diode are now
+       lvt. Both buffers use indirect compensation.
+     - ``psrr``, ``psrr_100k_mismatch``, ``psrr_100k_goal`` (own stretch row,
+       40 dB), ``psrr_1m`` (stretch), ``ota_supply`` (own row).
+   * - R3
+     - Cmid was said to give a 3 kHz corner with the 10 kohm; three 28 um
+       squares give about 3.4 MHz.
+     - moderate
+     - Cmid is four 28 um squares, sized for the 10 kohm's kT/C noise
+       (near 25 uV rms). Its corner is about 2.4 MHz, stated in the top level.
+     - ``noise``.
+   * - R4
+     - The stability bench rebuilds the top level by hand, so a change to
+       gasket_biquad is not seen by the phase-margin rows.
+     - moderate
+     - A test compares the bench's block instances with the top level's,
+       apart from the two opened loops.
+     - pytest, ``tests/test_stability_wiring.py``.
+   * - R5
+     - The OTA offset now sets the output's DC error, which nothing reported.
+     - moderate
+     - ``ota_offset_mismatch`` unchanged. The output offset is printed.
+     - ``output_offset`` (own stretch row, 3σ of 10 samples, at most 10 mV).
+   * - R6
+     - The power-down current and vout's disabled state were unchecked.
+     - moderate
+     - Supply current with en low taken from a transient, less the bench's
+       reference current. vout floats when disabled (README pin table).
+     - ``powerdown`` (own row, at most 1 uA at every corner).
+   * - R7
+     - A supply term common to the four OTAs reaches vo twice over, so the
+       PSRR budget counted half of the core's ripple.
+     - moderate
+     - 2.5 mV/V for each OTA, input-referred.
+     - ``ota_supply`` (own row, every corner).
+   * - R8
+     - At ω0 vx swings by twice the input, so OTA3 and OTA4 compress near
+       the cutoff.
+     - moderate
+     - Recorded with 100 mVpp tones at 1, 2, 4 and 8 MHz. OTA4 keeps one tail,
+       for the reasons in the design notes.
+     - ``make large-signal`` (doc/large_signal.rst).
+   * - R9
+     - Peaking under mismatch near 0.32 dB in a trial, and two Q windows in the
+       plan. Extraction adds capacitance to C1.
+     - moderate
+     - One window, 0.70 ≤ Q ≤ 0.78, on the extracted core.
+     - ``q_window`` (own row), ``peaking_mismatch_ff_cold`` (own row, 10
+       samples).
+   * - R10
+     - A differential model with a cubic term cannot show the mechanisms that
+       now set THD.
+     - moderate
+     - The model takes the OTA's current against input common mode and the
+       buffer's nonlinearity.
+     - model bench, *not built yet*.
+   * - R11
+     - Both inputs of OTA1 and OTA2 follow vin, so the tail loses 50 mV at
+       the trough of 100 mVpp. At fs_cold a pair VGS of 0.45 V left the
+       tail 0.10 V.
+     - moderate
+     - Pair VGS at most 0.40 V at fs_cold. Not reached: 0.506 V after three
+       attempts, on ``signoff/pending``.
+     - ``pair_vgs`` (own row, open), ``thd_mismatch_fs_cold`` (own row, 10
+       samples).
+   * - R12
+     - The supply-current budget was overdrawn, and code 15 was not reported.
+     - moderate
+     - DAC currents at 0.8 of the reference. The current at code 15 is printed.
+     - ``supply_current``, ``supply_code15`` (own stretch row at tt).
+   * - R13
+     - The reference buffer now drives two vref inputs, and an nfet cascode
+       over the buffer's pair does not fit at sf_cold.
+     - note
+     - Stability rerun with the lighter load. The compensation node sits on
+       the load side.
+     - ``pm_ref_buffer``, ``pm_out_buffer``.
