@@ -1,7 +1,7 @@
 # gasket-biquad
 
 PYTHON ?= python3
-LAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/biquad.toml
 BENCHES := function tune psrr noise thd stability startup ota
 CORNER ?= tt
@@ -34,13 +34,18 @@ pending:
 check: test signoff pending
 
 # VDS - VDSAT of every transistor of the whole circuit at one corner and code
+# It reads the run log that signoff writes in build/margins/run/spec/margins/CORNER_code_CODE.0.
+MARGINS_LOG = build/margins/run/spec/margins/$(CORNER)_code_$(CODE).0/run.log
 margins: setup
 	$(PYTHON) meas/margins.py probe build/margins/probe.inc
 	signoff sim benches/margins.toml margins --corner $(CORNER) --schematic --at code=$(CODE) --out build/margins/run > /dev/null
-	$(PYTHON) meas/margins.py report build/margins/run/spec/margins/$(CORNER)_code_$(CODE).0/run.log
+	@echo "reading $(MARGINS_LOG)"
+	$(PYTHON) meas/margins.py report $(MARGINS_LOG)
 
-# cutoff against code at every corner, from the last signoff run
+# cutoff against code at every corner, from the tune runs of the last whole run
+# It reads build/signoff/biquad/spec/tune/CORNER/run.log, which signoff run signoff/biquad.toml writes.
 plots: setup
+	@echo "reading build/signoff/biquad/spec/tune/*/run.log"
 	$(PYTHON) doc/plot_cutoff.py build/signoff/biquad/spec doc/cutoff_vs_code.png
 
 # gain and THD of 100 mVpp tones at 1, 2, 4 and 8 MHz at tt, into doc/large_signal.rst

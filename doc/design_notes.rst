@@ -261,3 +261,30 @@ own subcircuit is never given m), a quarter more core current, and breaks the
 2 x 2 common-centroid quad of the layout. The specification's THD row is at
 100 kHz, where vx swings by only about a thirtieth of the input, so the
 compression near the cutoff is recorded and stated for the user instead.
+
+Buffer compensation on the load side
+------------------------------------
+
+With plain Miller compensation the output buffer passed the supply to vout at
+about GBW/f above the dominant pole, and ``psrr_1m`` was 29.5 dB at ss_hot. We
+first split the mirror load's length, with both halves' gates on the mirror
+diode and the capacitor on the middle node. The loop then crossed at 180 to
+220 MHz with no phase margin. The middle node's impedance (about 1/170 uS) was
+no lower than 1/gm of the weak-inversion pair, so the capacitor path turned
+resistive above about 60 MHz, and because the shared gate follows vdd the
+1 MHz rejection stayed at 33 to 35 dB.
+
+The load is now a low-voltage pfet cascode whose gate is biased by a pfet
+diode through an RC filter to vss (res_high_po and a MIM capacitor, corner near
+350 kHz), so the compensation node is quiet above a few hundred kHz, and the
+capacitor goes from vout to that node. The filter first used res_xhigh_po,
+which loses its temperature coefficient in ngspice, and now uses a longer
+res_high_po with a larger capacitor. At sf_cold the buffer's own rejection at
+100 kHz then fell to 45.4 dB, because the 0.35 um second-stage device has so
+little gain there that its gate must swing about 9 % more than vdd. At 0.6 um
+long it rose to 54 dB, and a 17 um capacitor in place of 14 um won back the
+phase margin. Adding a small direct Miller capacitor, a series resistor, or a
+capacitor from the second-stage gate to vdd each gave back the 1 MHz
+rejection or cost margin, so none is used. ``signoff sim ... stability`` now
+gives at least 78 degrees at every corner, and ``psrr_1m`` is 38.2 dB at
+ss_hot.

@@ -1,0 +1,19 @@
+small stability bench for the wiring test
+Vdd vdd 0 1.2
+Iref iref 0 10u
+Xdac vdd 0 iref en tune0 tune1 tune2 tune3 itune ibref ibout tune_dac
+XCmid1 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+Xref vdd 0 vmid ref_inn vref ibref en miller_buffer  $ loop opened
+Xcore vdd 0 vin vref vo itune biquad_core
+Xout vdd 0 vo out_inn vout ibout en miller_buffer
+CWvref vref 0 40f
+CWvo vo 0 20e-15
+Cload vout 0 1p
+Lref vref ref_inn 1G
+Cref ref_inject ref_inn 1
+Lout vout out_inn 1G
+Cout out_inject out_inn 1
+.control
+ac dec 10 1k 1G
+.endc
+.end
