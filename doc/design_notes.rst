@@ -288,3 +288,13 @@ capacitor from the second-stage gate to vdd each gave back the 1 MHz
 rejection or cost margin, so none is used. ``signoff sim ... stability`` now
 gives at least 78 degrees at every corner, and ``psrr_1m`` is 38.2 dB at
 ss_hot.
+
+Power-down leakage when hot
+---------------------------
+
+``make crossings`` showed 1.22 uA with enable low at ff, 70 C and 1.1 V, and
+1.35 uA at 1.3 V, against 1 uA. An operating-point listing with enable low
+found the leak in the logic inverters of tune_dac: each one whose output is low
+passed 0.2 uA through its off pfet_01v8_lvt (1/0.35 um). Lengthening the logic
+nfets did nothing. With the logic pfets at 0.42/1 um the current is 0.38 uA at
+ff, 70 C and 1.3 V, and that case is now its own row (``powerdown_hot``).
