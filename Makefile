@@ -7,7 +7,7 @@ BENCHES := function tune psrr noise thd stability startup ota
 CORNER ?= tt
 CODE ?= 8
 
-.PHONY: all setup results check test signoff pending margins plots large-signal crossings layout clean
+.PHONY: all setup results check test signoff pending margins plots large-signal crossings layout layout-png clean
 
 all: results
 
@@ -24,8 +24,9 @@ results: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -64,6 +65,10 @@ crossings: setup
 layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/biquad_core.py build/layout/biquad_core.gds
+
+# picture of the core layout for doc/
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/biquad_core.gds doc/biquad_core_layout.png
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,24 @@
+core: passband peaking of the biquad core alone, tail current of code 8, output buffer's input as its load
+
+Vdd vdd 0 {vdd}
+Vin vin_drive 0 dc 0.6 ac 1
+Rsource vin_drive vin 1k
+Vref vref 0 0.6
+Itune 0 itune 7.2u
+Xcore vdd 0 vin vref vo itune biquad_core
+
+* next stage: the output buffer's non-inverting input device at half its tail current
+* In unity gain its source follows vo, as here. The device is repeated from miller_buffer
+* because a bench cell with no layout makes signoff judge the row on the schematic;
+* tests/test_core_bench.py holds it to the buffer's.
+XM2 vdd vo load_tail 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+Iload load_tail 0 6.25u
+
+.control
+ac dec 100 1.2k 100Meg
+meas ac gain_low find vdb(vo) at=1.2k
+meas ac gain_max max vdb(vo) from=1.2k to=100Meg
+let peaking = gain_max - gain_low
+echo "peaking_db = $&peaking"
+.endc
+.end
