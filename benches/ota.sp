@@ -23,7 +23,7 @@ Ren vdd en 1k
 
 * DAC and the core's tail diode
 Xdac vdd 0 iref en tune0 tune1 tune2 tune3 itune ibref ibout tune_dac
-XTD itune itune 0 0 sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+Xdiode itune 0 tail_diode
 * buffer bias outputs land near the level of their nfet diodes
 Vibref ibref 0 0.5
 Vibout ibout 0 0.5

@@ -1,8 +1,8 @@
 * Four-OTA gm-C biquad core
 .subckt biquad_core vdd vss vin vref vo itune
 
-* tail diode, one unit of the tail array
-XTD itune itune vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ 300 um2, matches each tail unit
+* tail diode, one unit of the tail array, shared with the ota bench
+Xdiode itune vss tail_diode
 
 * input pair of OTAs in parallel, each sees only vin - vo
 XOTA1 vdd vss vin vo vx itune ota_ls

@@ -52,6 +52,7 @@ def read_cell(name):
 
 OTA = read_cell("ota_ls")
 CORE = read_cell("biquad_core")
+DIODE = read_cell("tail_diode")
 
 
 def mos(name, source=OTA):
@@ -490,7 +491,7 @@ def ota(layout):
 def tails(layout):
     """The OTA tail units and the diode in one strip, common centroid about the diode, dummy fingers at the ends."""
     cell = layout.create_cell("gbq_tails")
-    diode = mos("XTD", CORE)
+    diode = mos("XTD", DIODE)
     per_ota = sum(1 for name in OTA if re.fullmatch(r"XT\d+", name))
     size = 4 * per_ota + 1
     centre = size // 2
