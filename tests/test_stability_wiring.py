@@ -130,27 +130,20 @@ def test_matching_pair_passes():
     assert compare_wiring(CASES / "stability_top.spice", CASES / "stability_bench.sp") == []
 
 
-def test_changed_node_fails():
-    differences = compare_wiring(CASES / "stability_top.spice", CASES / "stability_bench_node.sp")
+@pytest.mark.parametrize("bench, start", [
+    ("stability_bench_node.sp", "xcore: nodes"),
+    ("stability_bench_param.sp", "xcmid1: parameters"),
+    ("stability_bench_value.sp", "cwvref: parameters"),
+])
+def test_one_change_gives_one_difference(bench, start):
+    differences = compare_wiring(CASES / "stability_top.spice", CASES / bench)
     assert len(differences) == 1
-    assert differences[0].startswith("xcore: nodes")
+    assert differences[0].startswith(start)
 
 
 def test_missing_instance_fails():
     differences = compare_wiring(CASES / "stability_top.spice", CASES / "stability_bench_missing.sp")
     assert differences == ["cwvo: missing from the bench"]
-
-
-def test_changed_parameter_fails():
-    differences = compare_wiring(CASES / "stability_top.spice", CASES / "stability_bench_param.sp")
-    assert len(differences) == 1
-    assert differences[0].startswith("xcmid1: parameters")
-
-
-def test_changed_capacitor_value_fails():
-    differences = compare_wiring(CASES / "stability_top.spice", CASES / "stability_bench_value.sp")
-    assert len(differences) == 1
-    assert differences[0].startswith("cwvref: parameters")
 
 
 def test_missing_file_fails():
