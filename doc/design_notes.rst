@@ -298,3 +298,11 @@ found the leak in the logic inverters of tune_dac: each one whose output is low
 passed 0.2 uA through its off pfet_01v8_lvt (1/0.35 um). Lengthening the logic
 nfets did nothing. With the logic pfets at 0.42/1 um the current is 0.38 uA at
 ff, 70 C and 1.3 V, and that case is now its own row (``powerdown_hot``).
+
+The next ``make crossings`` found 1.37 uA at fs, 70 C and 1.3 V. There the
+OTAs leaked: with the tails off, the input pair still conducts into ns, and
+each pfet cascode gate settles where its 0.42/2 um diode carries the leakage of
+its nfet bias sink, so the 20/0.5 um cascode passes about 190 times that. An
+nfet in tune_dac now holds itune at vss when disabled, which cut it to 0.90 uA
+(0.26 uA at ff). Holding the cascode gates at vdd would need an enable port on
+every OTA, so the case is kept as its own row (``powerdown_fs_hot``).
