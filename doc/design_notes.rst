@@ -306,3 +306,26 @@ its nfet bias sink, so the 20/0.5 um cascode passes about 190 times that. An
 nfet in tune_dac now holds itune at vss when disabled, which cut it to 0.90 uA
 (0.26 uA at ff). Holding the cascode gates at vdd would need an enable port on
 every OTA, so the case is kept as its own row (``powerdown_fs_hot``).
+
+Q after extraction
+------------------
+
+The first floorplan of the core raised ``core_peaking`` at ff_cold from
+0.13 dB on the schematic to 0.59 dB on the extracted core. Re-simulating the
+extracted netlist with groups of its parasitic capacitors removed traced the
+extra lag to the OTA mirror nodes (da, db, gpa, gpb, dn, gn). Placing the three
+bypass MIMs beside their devices, away from the channel tracks, and keeping the
+A and B mirror tracks apart brought it to 0.48 dB. What is left comes largely
+with the bypass capacitors themselves, whose bottom plates put 14 to 17 fF on
+gpa and gpb.
+
+The whole filter on the extracted core then had Q from 0.77 to 0.80, so we
+took C2 from 33 to 37 units and the unit from 17.5 to 16.8 um to hold the
+cutoff range. ``signoff sim ... tune`` on the extracted core now gives Q from
+0.72 to 0.75, codes spanning 2.28 to 4.45 MHz at ss_hot and 3.39 to 6.98 MHz
+at ff_cold, and ``core_peaking`` is 0.20 dB at ff_cold.
+
+The core bench first loaded vo with a whole miller_buffer instance. A bench
+cell with no layout makes signoff judge the row on the schematic, so the bench
+now repeats only the buffer's input device as a source follower, and a test
+holds it to the buffer's size.
