@@ -2,7 +2,7 @@
 
 gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130 for an optical-link transceiver. It band-limits the received-power and diagnostics path ahead of a monitor ADC. A 4-bit code trims its Butterworth cutoff to 4 MHz within 5 % at every corner. It runs from one supply of 1.1 V to 1.3 V over 0 °C to 70 °C, and because it sits beside a SerDes digital core, supply rejection is its most important figure.
 
-Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage Miller buffers drive the 1 pF output load and the core's mid-rail reference.
+Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. OTA1 and OTA2 sit in parallel on (vin, vo), so each sees only the error between input and output. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage buffers with cascode compensation drive the 1 pF output load and the core's mid-rail reference.
 
 ## Block diagram
 
@@ -18,60 +18,85 @@ Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop
 | Cell | Ports | Contents |
 |---|---|---|
 | gasket_biquad | vdd vss vin vout vmid iref en tune0 tune1 tune2 tune3 | top level, Cmid, estimated wire loads |
-| biquad_core | vdd vss vin vref vo itune | four ota_ls, C1 (6 units) and C2 (16 units), the tail diode |
+| biquad_core | vdd vss vin vref vo itune | four ota_ls (OTA1 and OTA2 in parallel), C1 (6 units) and C2 (37 units), the tail diode; drawn in layout/ |
 | ota_ls | vdd vss inp inn out ntail | level-shifter-mirror OTA, current out of `out` = gm (v(inp) − v(inn)) |
+| tail_diode | itune vss | the diode that the sixteen OTA tail units copy |
 | tune_dac | vdd vss iref en tune0 tune1 tune2 tune3 itune ibref ibout | tuning DAC, bias distribution, enable |
-| miller_buffer | vdd vss inp inn out ibias en | two-stage Miller amplifier, unity gain wired at the top |
+| miller_buffer | vdd vss inp inn out ibias en | two-stage amplifier with cascode compensation, unity gain wired at the top |
 
 | Pin | Use |
 |---|---|
 | vdd, vss | supply 1.2 V (1.1 V to 1.3 V) and ground |
 | vin | input, centred on 0.6 V, from a 1 kohm source |
-| vout | output, centred on 0.6 V, into a 1 pF sampling load |
-| vmid | 0.6 V mid-rail reference through 10 kohm |
+| vout | output, centred on 0.6 V, into a 1 pF sampling load; floats when en is low |
+| vmid | 0.6 V mid-rail reference through 10 kohm; Cmid (6.6 pF) puts its corner near 2.4 MHz |
 | iref | 10 uA reference drawn out of the pin |
-| en | enable, active high |
+| en | enable, active high; low stops every bias current (below 1 uA besides iref) |
 | tune0..tune3 | cutoff code, tune0 is the LSB |
 
-The circuits are hand-written SPICE in cells/, the benches plain ngspice decks in benches/.
+The circuits are hand-written SPICE in cells/, the benches plain ngspice decks in benches/. layout/biquad_core.py draws the core with klayout.db and takes every device size from cells/.
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads, no layout extracted) in the run `signoff run signoff/biquad.toml` of this revision. The worst value over the five corners is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt.
+Every figure below comes from the run `signoff run signoff/biquad.toml` and `signoff run signoff/core.toml` of this revision, made by .ci/run on a clean clone (9.5 minutes on eight cores). "Extracted" means that the core is the Magic extraction of its layout (capacitance only) while the tuning DAC, the buffers and the top level are schematics with junction areas and estimated wire loads. "Schematic" rows simulate no part of the layout. The worst value over the five corners is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typical, rejection 400 kHz against 20 MHz | ≥ 20 dB | 32.1 dB | tt | met |
-| function | ≥ 20 dB | 28.2 dB | ff_cold | met |
-| cutoff at the best code | 3.8 to 4.2 MHz | 3.95 to 4.03 MHz | sf_cold, ss_hot | met |
-| code_step | ≤ 8 % | 7.08 % | ff_cold | met |
-| dc_gain | ±0.5 dB | −0.061 dB | ss_hot | met |
-| peaking | ≤ 0.5 dB | 0.10 dB | ff_cold | met |
-| psrr_100k | ≥ 30 dB | 32.1 dB | ss_hot | met |
-| psrr_1m (stretch) | ≥ 30 dB | 27.6 dB | ss_hot | missed |
-| thd, 100 mVpp at 100 kHz | ≤ −40 dBc | −39.7 dBc | ff_cold | unmet, pending |
-| thd_200mvpp (stretch) | ≤ −40 dBc | −29.6 dBc | ff_cold | missed |
-| noise, 10 kHz to 10 MHz | ≤ 250 uV | 138 uV | ff_cold | met |
-| pm_ref_buffer | ≥ 55° | 56.7° | ff_cold | met |
-| pm_out_buffer | ≥ 55° | 74.8° | ff_cold | met |
-| startup | ≤ 20 us | 12.0 us | ss_hot | met |
-| supply_current | ≤ 600 uA | 469 uA | tt | met |
-| model_agreement | ≤ 3 % | no model yet | | not built, pending |
-| cutoff_mismatch | 3.8 to 4.2 MHz | 3.92 to 4.07 MHz | tt | met |
-| dc_gain_mismatch | ±0.5 dB | −0.30 dB | tt | met |
-| peaking_mismatch | ≤ 0.5 dB | 0.26 dB | tt | met |
-| psrr_100k_mismatch | ≥ 30 dB | 49.1 dB | tt | met |
-| thd_mismatch | ≤ −40 dBc | −29.9 dBc, 6 of 10 over | tt | unmet, pending |
-| code_step_mismatch (own row) | ≤ 8 % | 6.96 % | tt | met |
-| ota_offset_mismatch (own row) | σ ≤ 0.45 mV | 2.24 mV | tt | unmet, pending |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical, rejection 400 kHz against 20 MHz | ≥ 20 dB | 37.3 dB | tt | extracted | met |
+| function | ≥ 20 dB | 33.2 dB | ff_cold | extracted | met |
+| cutoff at the best code (specification: extracted) | 3.8 to 4.2 MHz | 3.90 to 4.03 MHz | fs_cold, sf_cold | extracted | met |
+| code_step | ≤ 8 % | 7.52 % | ff_cold | extracted | met |
+| dc_gain (specification: extracted) | ±0.5 dB | −0.016 dB | ss_hot | extracted | met |
+| peaking (specification: extracted) | ≤ 0.5 dB | 0.046 dB | ff_cold | extracted | met |
+| psrr_100k (specification: extracted) | ≥ 30 dB | 50.6 dB | ss_hot | extracted | met |
+| psrr_1m (stretch) | ≥ 30 dB | 40.2 dB | ss_hot | extracted | met |
+| thd, 100 mVpp at 100 kHz | ≤ −40 dBc | −57.1 dBc | fs_cold | extracted | met |
+| thd_200mvpp (stretch) | ≤ −40 dBc | −48.0 dBc | fs_cold | extracted | met |
+| noise, 10 kHz to 10 MHz (specification: extracted) | ≤ 250 uV | 95.3 uV | ss_hot | extracted | met |
+| pm_ref_buffer | ≥ 55° | 84.9° | ff_cold | extracted | met |
+| pm_out_buffer | ≥ 55° | 78.1° | ff_cold | extracted | met |
+| startup | ≤ 20 us | 12.8 us | ss_hot | extracted | met |
+| supply_current, best code (6) | ≤ 600 uA | 432 uA | tt | extracted | met |
+| model_agreement | ≤ 3 % | no model yet | | | not built, pending |
+| cutoff_mismatch | 3.8 to 4.2 MHz | 3.92 to 4.09 MHz | tt | extracted | met |
+| dc_gain_mismatch | ±0.5 dB | −0.019 dB | tt | extracted | met |
+| peaking_mismatch | ≤ 0.5 dB | 0.11 dB | tt | extracted | met |
+| psrr_100k_mismatch | ≥ 30 dB | 50.8 dB | tt | extracted | met |
+| thd_mismatch | ≤ −40 dBc | −62.2 dBc | tt | extracted | met |
+| core_peaking, core alone at the code-8 current | ≤ 0.5 dB | 0.20 dB | ff_cold | extracted | met |
 
-The rows that the specification marks as extracted (cutoff, DC gain, peaking, PSRR at 100 kHz, noise) have run on the schematic only, because the core layout is not built yet.
+The project's own rows:
 
-The `ota` bench runs one OTA biased as in the core at code 8 and prints the plan's targets as stretch rows. Its gain is 45.8 to 50.5 dB against the plan's 52 dB, its phase lag at 4 MHz 8.7 to 10.1° against 8°, and its systematic output offset within ±39 nA.
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| code_step_mismatch | ≤ 8 % | 7.56 % | tt | extracted | met |
+| q_window, Q from the magnitude at fc/2 and fc | 0.70 to 0.78 | 0.724 to 0.754 | ss_hot, ff_cold | extracted | met |
+| peaking_mismatch_ff_cold | ≤ 0.5 dB | 0.19 dB | ff_cold | extracted | met |
+| thd_mismatch_fs_cold | ≤ −40 dBc | −51.6 dBc | fs_cold | extracted | met |
+| psrr_100k_goal (stretch) | ≥ 40 dB | 50.6 dB | ss_hot | extracted | met |
+| buffer_psrr_100k, one buffer alone | ≥ 46 dB | 50.8 dB | ss_hot | schematic | met |
+| ota_supply, OTA input-referred at 100 kHz | ≤ 2.5 mV/V | 0.27 mV/V | ff_cold | schematic | met |
+| powerdown, en low, less the 10 uA reference | ≤ 1 uA | 0.016 uA | fs_cold | extracted | met |
+| powerdown_hot, ff at 70 °C | ≤ 1 uA | 0.26 uA | ff, 70 °C, 1.3 V | extracted | met |
+| powerdown_fs_hot, fs at 70 °C and 1.3 V | ≤ 1 uA | 0.90 uA | fs, 70 °C, 1.3 V | extracted | met |
+| supply_code15 (stretch) | ≤ 600 uA | 508 uA | tt | extracted | met |
+| output_offset, vout − vin, 3σ (stretch) | ≤ 10 mV | 12.4 mV | tt | extracted | missed, pending |
+| pair_vgs | ≤ 0.40 V | 0.506 V | fs_cold | schematic | unmet, pending |
+| ota_offset_mismatch, σ of one OTA | ≤ 0.45 mV | 0.90 mV | tt | schematic | unmet, pending |
+
+The rows that the specification marks as extracted (cutoff, DC gain, peaking, supply rejection at 100 kHz, noise) run on the extracted core, as every bench that holds the core does. ota_offset_mismatch reads 0.90 mV with the fixed seeds of this run, and 2.6 and 2.0 mV with `--seed 2` and `--seed 3`, so σ is near 2 mV. The `ota` bench also prints the plan's own stretch targets for one OTA at code 8: gain 47.4 to 50.4 dB against 52 dB, phase lag at 4 MHz 8.6 to 10.0° against 8°, and a systematic output current of 44 to 71 nA against 50 nA.
+
+The search picks code 6 at tt, 11 at ss_hot, 2 at ff_cold, 6 at sf_cold and 5 at fs_cold, so four codes are spare at the slow end and two at the fast end. The supply current at code 15 at tt is 508 uA.
 
 ![Cutoff against tuning code](doc/cutoff_vs_code.png)
 
-The plot shows the cutoff against code at each corner, from the same run's tune benches (schematic). doc/plot_cutoff.py draws it from a run with `make plots`. At tt the search picks code 6 (3.98 MHz). ss_hot needs code 14 and ff_cold code 2, so one spare code is left at the slow end and two at the fast end.
+The plot shows the cutoff against code at each corner, from the same run's tune benches (extracted core). `make plots` redraws it.
+
+The core layout measures 127,096 um² (`biquad_core.area_um2` of `signoff run signoff/core.toml`), most of it the 43 capacitor units of 16.8 um and their ring of dummies. It is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS. The four OTAs form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs.
+
+![Core layout](doc/biquad_core_layout.png)
+
+Near the cutoff the filter compresses: 100 mVpp tones at tt gain −6.1 dB at 4 MHz with −25 dBc of THD (doc/large_signal.rst, `make large-signal`). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`).
 
 ## Use
 
@@ -80,20 +105,20 @@ The plot shows the cutoff against code at each corner, from the same run's tune 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, then runs every bench once at tt and prints its figures |
-| `make check` | runs pytest on the measurement code, then `signoff run signoff/biquad.toml` whole, then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
+| `make check` | runs pytest on the measurement code, builds the core layout, runs `signoff run signoff/biquad.toml` and `signoff run signoff/core.toml` whole, then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
+| `make layout` | draws the core into build/layout/biquad_core.gds; `make layout-png` redraws doc/biquad_core_layout.png from it |
 | `make margins CORNER=ss_hot CODE=14` | lists VDS − VDSAT of every transistor of the whole circuit at one corner and code |
-| `make plots` | redraws doc/cutoff_vs_code.png from the last signoff run |
+| `make plots` | redraws doc/cutoff_vs_code.png from the tune runs of the last `signoff run signoff/biquad.toml` |
+| `make large-signal` | records gain and THD of 100 mVpp tones at 1, 2, 4 and 8 MHz at tt in doc/large_signal.rst |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (benches/crossings.toml) and records them in doc/crossings.rst |
 
-The machine's ngspice 45 and the sky130A kit under `$PDK_ROOT` are used as installed. The Python packages are numpy, scipy, matplotlib and pytest. `make check` takes about six minutes on eight cores.
+The machine's ngspice 45, Magic, netgen and the sky130A kit under `$PDK_ROOT` are used as installed. The layout script runs in `$PYTHON_EXE`, which has the klayout module; .ci/run installs the klayout package from PyPI where it is missing. The other Python packages are numpy, scipy, matplotlib and pytest.
 
 ## Not built yet
 
 These parts of the specification are not built yet. Each stands on signoff/pending:
 
-- the Verilog-A OTA model compiled by OpenVAF, its model bench and the `model_agreement` row, and the long amplitude and code sweeps that the model runs,
-- the klayout.db layout of biquad_core with Magic DRC, netgen LVS and the extracted core in every bench,
-- the three planted faults (the Miller capacitor, an OTA slip seen by the model, a layout slip seen by LVS),
-- the runs outside CI at the crossing corners,
-- the datasheet, which also needs the layout's area.
+- the Verilog-A OTA model compiled by OpenVAF, its model bench and the `model_agreement` row, the long amplitude and code sweeps that the model runs, and the planted OTA slip that the model must see,
+- the datasheet.
 
-doc/design_review.rst holds the review of the plan with the run that covers each case, and doc/design_notes.rst each design failure met so far with its cause and fix.
+doc/design_review.rst holds the review of the plan and of the first cut with the run that covers each case, and doc/design_notes.rst each design failure met so far with its cause and fix.
