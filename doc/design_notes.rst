@@ -249,9 +249,9 @@ is -55.8 dBc, and -52.0 dBc at worst over ten mismatch samples there.
 Large tones near the cutoff
 ---------------------------
 
-``make large-signal`` records 100 mVpp tones at 1, 2, 4 and 8 MHz at tt. At
-4 MHz the gain is -6.1 dB instead of -3 dB and THD is -25 dBc, and at 2 MHz THD
-is -24 dBc. At the cutoff vx swings by twice the input, because two input OTAs
+``make large-signal`` records 100 mVpp tones at 1, 2, 4 and 8 MHz at tt. On
+the extracted core the gain at 4 MHz is -6.5 dB instead of -3 dB and THD is
+-25 dBc, and at 2 MHz THD is -22 dBc. At the cutoff vx swings by twice the input, because two input OTAs
 drive it against one damping OTA, and OTA3 must also drive C2 with about 90 % of
 its tail current.
 

@@ -96,7 +96,7 @@ The core layout measures 127,096 um² (`biquad_core.area_um2` of `signoff run si
 
 ![Core layout](doc/biquad_core_layout.png)
 
-Near the cutoff the filter compresses: 100 mVpp tones at tt gain −6.1 dB at 4 MHz with −25 dBc of THD (doc/large_signal.rst, `make large-signal`). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`).
+Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6.5 dB at 4 MHz instead of −3 dB, with −25 dBc of THD, and with −22 dBc of THD at 2 MHz (doc/large_signal.rst, `make large-signal`, extracted core). OTA4 keeps one tail, for the reasons in the design notes. The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`, extracted core). Every row holds there but pair_vgs (0.41 to 0.50 V), which is open on signoff/pending, and the plan's own OTA stretch targets.
 
 ## Use
 
