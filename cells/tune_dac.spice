@@ -3,15 +3,15 @@
 .subckt tune_dac vdd vss iref en tune0 tune1 tune2 tune3 itune ibref ibout
 
 * enable buffer
-* Logic pfets are 0.42/1 um lvt: at 0.35 um each inverter with its output low leaked
-* 0.2 uA at ff and 70 C, over the power-down budget.
+* Logic devices are long for low leakage with enable low: at 1/0.35 um each lvt pfet of an
+* inverter with its output low leaked 0.2 uA at ff and 70 C, over the power-down budget.
 XMENP enb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMEDP end enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEDN end enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference diode
-XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=8 nf=51 ad=15.08 as=15.08 pd=119.2 ps=119.2 $ 10 uA at 0.25 V overdrive
+XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102 l=8 nf=51 ad=15.08 as=15.08 pd=119.2 ps=119.2 $ 10 uA; 1.25 times the unit width per uA, so every DAC current is 0.8 of the reference
 
 * bias bus gating
 * With en low the bus is cut from the diode and pulled to vdd, so every output stops while the diode keeps the bench's current.
@@ -39,13 +39,13 @@ XMD3P code3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0
 XMD3N code3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * base source
-* The diode sets 0.1225 uA per um of width, so one 2.8 um unit is 0.343 uA and the base of
-* 13 units is 4.46 uA (r = 1/13). Code 6 then gives 6.5 uA, the tt cutoff of 4 MHz.
+* The diode sets about 0.095 uA per um of width at tt, so one 2.8 um unit is 0.27 uA and the
+* base of 13 units is 3.4 uA (r = 1/13). Code 6 then gives 5.0 uA, the tt cutoff of 4 MHz.
 XMBASE base pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36.4 l=8 nf=13 ad=5.684 as=5.684 pd=43.26 ps=43.26 $ 13 units, sigma 0.5%
 XMSBASE itune enb base vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same stack as the code switches
 
 * binary sources, one unit is one LSB
-XMU0 bit0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 0.343 uA at 0.25 V overdrive, sigma 1.8% per unit
+XMU0 bit0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 0.27 uA, sigma near 2% per unit
 XMU1A bit1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMU1B bit1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XMU2A bit2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
