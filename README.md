@@ -92,7 +92,7 @@ The search picks code 6 at tt, 11 at ss_hot, 2 at ff_cold, 6 at sf_cold and 5 at
 
 The plot shows the cutoff against code at each corner, from the same run's tune benches (extracted core). `make plots` redraws it.
 
-The core layout measures 127,096 um² (`biquad_core.area_um2` of `signoff run signoff/core.toml`), most of it the 43 capacitor units of 16.8 um and their ring of dummies. It is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS. The four OTAs form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs.
+The core layout measures 478 × 266 um, 127,096 um² (`biquad_core.area_um2` of `signoff run signoff/core.toml`). The array of 43 capacitor units of 16.8 um with its ring of dummies takes 29 % of it and the four OTAs 41 %. It is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS. The four OTAs form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs.
 
 ![Core layout](doc/biquad_core_layout.png)
 
