@@ -4,7 +4,8 @@ Vdd vdd 0 {vdd}
 Vin vin_drive 0 dc 0.6 ac 1
 Rsource vin_drive vin 1k
 Vref vref 0 0.6
-Itune 0 itune 7.2u
+* the DAC's code-8 output at tt
+Itune 0 itune 5.56u
 Xcore vdd 0 vin vref vo itune biquad_core
 
 * next stage: the output buffer's non-inverting input device at half its tail current

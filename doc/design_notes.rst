@@ -323,7 +323,9 @@ The whole filter on the extracted core then had Q from 0.77 to 0.80, so we
 took C2 from 33 to 37 units and the unit from 17.5 to 16.8 um to hold the
 cutoff range. ``signoff sim ... tune`` on the extracted core now gives Q from
 0.72 to 0.75, codes spanning 2.28 to 4.45 MHz at ss_hot and 3.39 to 6.98 MHz
-at ff_cold, and ``core_peaking`` is 0.20 dB at ff_cold.
+at ff_cold. ``core_peaking`` is 0.12 dB at ff_cold, with the bench's tail
+current set to the DAC's code-8 output at tt (5.56 uA, which was 7.2 uA before
+the DAC moved to 0.8 of the reference).
 
 The core bench first loaded vo with a whole miller_buffer instance. A bench
 cell with no layout makes signoff judge the row on the schematic, so the bench

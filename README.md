@@ -63,7 +63,7 @@ Every figure below comes from the run `signoff run signoff/biquad.toml` and `sig
 | peaking_mismatch | ≤ 0.5 dB | 0.11 dB | tt | extracted | met |
 | psrr_100k_mismatch | ≥ 30 dB | 50.8 dB | tt | extracted | met |
 | thd_mismatch | ≤ −40 dBc | −62.2 dBc | tt | extracted | met |
-| core_peaking, core alone at the code-8 current | ≤ 0.5 dB | 0.20 dB | ff_cold | extracted | met |
+| core_peaking, core alone at the code-8 current | ≤ 0.5 dB | 0.12 dB | ff_cold | extracted | met |
 
 The project's own rows:
 
