@@ -3,11 +3,11 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/biquad.toml
-BENCHES := function tune psrr noise thd stability startup ota
+BENCHES := function tune psrr noise thd stability startup ota model
 CORNER ?= tt
 CODE ?= 8
 
-.PHONY: all setup results check test signoff pending margins plots large-signal crossings layout layout-png clean
+.PHONY: all setup results check test signoff pending margins plots curves large-signal crossings layout layout-png model clean
 
 all: results
 
@@ -21,10 +21,10 @@ build/.setup: requirements.txt
 results: setup
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
@@ -49,6 +49,11 @@ plots: setup
 	@echo "reading build/signoff/biquad/spec/tune/*/run.log"
 	$(PYTHON) doc/plot_cutoff.py build/signoff/biquad/spec doc/cutoff_vs_code.png
 
+# magnitude at tt, supply rejection and output noise at every corner, from the last whole run
+curves: setup
+	@echo "reading build/signoff/biquad/spec"
+	$(PYTHON) doc/plot_datasheet.py build/signoff/biquad/spec doc
+
 # gain and THD of 100 mVpp tones at 1, 2, 4 and 8 MHz at tt, into doc/large_signal.rst
 # It reads the records that signoff writes in build/large_signal/spec/large_signal/tt.
 large-signal: setup
@@ -60,6 +65,13 @@ large-signal: setup
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: setup
 	benches/crossings.sh
+
+# Verilog-A model of ota_ls, compiled for ngspice
+model: build/model/ota_ls.osdi
+
+build/model/ota_ls.osdi: model/ota_ls.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # biquad core layout, drawn by klayout.db
 layout:

@@ -14,6 +14,13 @@ Iref iref 0 10u
 .control
 * the bench's own 1 kohm and 10 kohm are counted, as the ADC sees them
 noise v(vout) vin dec 50 10k 10Meg
+
+* noise density curve
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_vout.txt onoise_spectrum
+
 setplot noise2
 let noise_uv = onoise_total*1e6
 echo "noise_uv = $&noise_uv"

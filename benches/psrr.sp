@@ -14,6 +14,12 @@ Iref iref 0 10u
 
 .control
 ac dec 50 1k 10Meg
+
+* supply response curve
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_vout.txt vdb(vout)
+
 meas ac supply_100k find vdb(vout) at=100k
 meas ac supply_1m find vdb(vout) at=1Meg
 let p100k = -supply_100k

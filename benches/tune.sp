@@ -17,6 +17,11 @@ meas ac g1k find vdb(vout) at=1.2k
 meas ac gmax max vdb(vout) from=1.2k to=100Meg
 let peak = gmax - g1k
 
+* response curve
+set wr_singlescale
+set wr_vecnames
+wrdata tune_vout.txt vdb(vout)
+
 .endc
 .include benches/q_fit.inc
 

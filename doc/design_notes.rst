@@ -331,3 +331,57 @@ The core bench first loaded vo with a whole miller_buffer instance. A bench
 cell with no layout makes signoff judge the row on the schematic, so the bench
 now repeats only the buffer's input device as a source follower, and a test
 holds it to the buffer's size.
+
+Model cutoff low with the OTA characterised alone
+-------------------------------------------------
+
+The first model took gm and its phase at 4 MHz from ota_ls alone, and its
+cutoff read 7.3 % below the transistors at tt (``signoff sim ... model``). The
+same bench run with ``--schematic`` agreed to 3.3 %, so the gap came with the
+layout. Driving each input of the extracted core with vx brought out as a port
+showed 11.7 degrees of lag at 4 MHz and code 8 in the core against 8.9 degrees
+for ota_ls alone, from the wiring at the mirror nodes that the note on Q after
+extraction describes. The model bench now takes gm and its dynamics from the
+OTAs in place in the drawn core, and the other terms from ota_ls alone. The
+row ``ota_alone_vs_core`` holds the two gm values within 2 % at code 8.
+
+One equivalent pole is not enough
+---------------------------------
+
+An equivalent pole through the phase at 4 MHz then left the model 3 % low at
+code 0 and 2 % high at code 15, 4.3 % off at ss_hot. The in-place gm has more
+lag than a pole below 4 MHz and less above it, because the degenerated pfet
+mirrors add a pole-zero pair near the cutoff (3.5 and 3.8 MHz at tt, code 8),
+which moves with the tail current. The model now carries that doublet and one
+pole, fitted on the complex gm from 100 kHz to 13 MHz at codes 0, 8 and 15,
+with each frequency following the tail current. A power law through the three
+codes missed gm at code 8 by 1.4 %, so every law also has a curvature term and
+passes through all three points.
+
+Spurious operating point of the model filter
+--------------------------------------------
+
+The model OTA's output was first an ideal current source, and the model filter
+found a DC solution with vo at -0.16 V at tt, where every tanh had saturated.
+Fading the output current outside the OTA's compliance left a dead zone in
+which gmin stepping stalled. Beyond its compliance edges (read from ota_ls
+sourcing and sinking with 50 mV of drive) the model now turns on a conductance
+of gm, and the filter deck sets vo and vout to 0.6 V as a nodeset. A first
+clamp with an 80 mV edge leaked 0.75 uS of output conductance at 0.6 V, more
+than the OTA's own, and pulled the cutoff 3.8 % low, so the edge is 10 mV. The
+bench now also fails when an operating point is more than 0.1 V from 0.6 V.
+
+Common mode reaching the output
+-------------------------------
+
+With the doublet the model still read 3.4 % low at fs_cold. Driving one input
+of an OTA is a difference and half of it in common mode. In the extracted core
+the inn path of OTA1 showed 2.2 degrees more lag than the inp path, because the
+tail capacitance passes the common mode into both halves of the pair and the
+one-mirror and two-mirror paths do not cancel it at high frequency. The model
+now takes the differential gm as (Yp - Yn)/2 and the common-mode transfer as
+Yp + Yn, a capacitance of 0.16 pF from the input common mode to the output at
+tt. Its input capacitance is split the same way: 0.13 pF from each input to
+vss as seen in common mode, and 0.15 pF between the inputs for the pair's
+gate-source capacitance. The worst error over the five corners and codes 0, 8
+and 15 went to 2.2 % (fs_cold).

@@ -182,9 +182,12 @@ quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
      - A differential model with a cubic term cannot show the mechanisms that
        now set THD.
      - moderate
-     - The model takes the OTA's current against input common mode and the
-       buffer's nonlinearity.
-     - model bench, *not built yet*.
+     - The model takes the OTA's gm and current against input common mode
+       from ota_ls at each corner. The buffers stay on transistors in the
+       model filter, so their nonlinearity is the transistors' own.
+     - ``model`` bench (``model_agreement``, ``ota_alone_vs_core``), and the
+       THD comparison at tt at 100 and 200 mVpp in doc/model_sweeps.rst
+       (``make model-sweeps``).
    * - R11
      - Both inputs of OTA1 and OTA2 follow vin, so the tail loses 50 mV at
        the trough of 100 mVpp. At fs_cold a pair VGS of 0.45 V left the

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Results table of the README and the datasheet, from the table.md that each signoff run leaves."""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = "<!-- results begin: written by doc/results.py -->"
+END = "<!-- results end -->"
+COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+# rows whose figure compares the model with the transistors
+SOURCES = {
+    "model_agreement": "model against extracted",
+    "ota_alone_vs_core": "schematic against extracted",
+}
+
+
+class ResultsError(Exception):
+    pass
+
+
+def spec_rows(config):
+    """(name, about, figure, stretch) of every [[spec]] of a configuration and the files it includes."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{config}: {error}") from None
+    rows = []
+    if "include" in data:
+        rows += spec_rows(ROOT / data["include"])
+    for row in data.get("spec", []):
+        rows.append((row["name"], row.get("about", row["name"]), row["figure"], row.get("stretch", False)))
+    return rows
+
+
+def read_table(path):
+    """Rows of a signoff table.md as dicts keyed by its columns."""
+    if not Path(path).is_file():
+        raise ResultsError(f"{path}: no such table; run signoff first")
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or [cell.strip() for cell in lines[0].strip("|").split("|")] != COLUMNS:
+        raise ResultsError(f"{path}: not a signoff results table")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(COLUMNS):
+            raise ResultsError(f"{path}:{number}: {len(cells)} cells, expected {len(COLUMNS)}")
+        rows.append(dict(zip(COLUMNS, cells)))
+    return rows
+
+
+def pending_reasons(path):
+    reasons = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        reasons[key] = reason.strip()
+    return reasons
+
+
+def table(configs, pending):
+    """Markdown table of every row of the given (config, table.md) pairs."""
+    reasons = pending_reasons(pending)
+    out = ["| Row | Limit | Worst | Corner | From | Status |", "|---|---|---|---|---|---|"]
+    for config, table_path in configs:
+        by_about = {}
+        for name, about, figure, stretch in spec_rows(config):
+            by_about.setdefault(about, (name, figure, stretch))
+        config_name = Path(config).stem
+        for row in read_table(table_path):
+            if row["Row"] not in by_about:
+                raise ResultsError(f"{table_path}: row {row['Row']!r} is in no [[spec]] of {config}")
+            name, figure, stretch = by_about[row["Row"]]
+            status = row["Status"]
+            source = SOURCES.get(name, "schematic" if "schematic" in status else "extracted")
+            status = re.sub(r"\s+on the (schematic|extracted layout)", "", status)
+            if stretch:
+                status += " (stretch)"
+            reason = reasons.get(f"{config_name}:spec:{name}")
+            if reason:
+                status += f"; pending: {reason}"
+            worst = f"{row['Worst']} {row['Unit']}".strip()
+            out.append(f"| {name}: {row['Row']} | {row['Limit']} {row['Unit']} | {worst} | {row['Where']} "
+                       f"| {source} | {status} |")
+    return "\n".join(out)
+
+
+def replace_section(path, text):
+    content = Path(path).read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
+        raise ResultsError(f"{path}: needs one results section between its markers")
+    head, rest = content.split(BEGIN)
+    _, tail = rest.split(END)
+    Path(path).write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, help="words that name the run, printed above the table")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff",
+                        help="folder holding biquad/spec/table.md and core/spec/table.md")
+    parser.add_argument("targets", nargs="+", type=Path, help="files with a results section")
+    args = parser.parse_args(argv)
+
+    configs = [(ROOT / "signoff" / "biquad.toml", args.build / "biquad" / "spec" / "table.md"),
+               (ROOT / "signoff" / "core.toml", args.build / "core" / "spec" / "table.md")]
+    try:
+        text = f"Run: {args.run}\n\n" + table(configs, ROOT / "signoff" / "pending")
+        for target in args.targets:
+            replace_section(target, text)
+    except (ResultsError, OSError, KeyError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* header with no kit models
+.param vdd=1.2

@@ -1,0 +1,46 @@
+import importlib.util
+
+import pytest
+
+from conftest import CASES, ROOT
+
+spec = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+BIQUAD = ROOT / "signoff" / "biquad.toml"
+
+
+def test_rows_are_named_sourced_and_pending_reasons_kept():
+    text = results.table([(BIQUAD, CASES / "results_table_ok.md")], CASES / "results_pending.txt")
+    lines = text.splitlines()
+    assert lines[2] == ("| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 "
+                        "| at most 3 % | 2.246 % | fs_cold | model against extracted | met |")
+    assert lines[3].startswith("| pair_vgs: ")
+    assert "| schematic | missed; pending: 0.506 V at fs_cold against 0.40 V |" in lines[3]
+
+
+def test_missing_table_fails():
+    with pytest.raises(results.ResultsError, match="no such table"):
+        results.table([(BIQUAD, CASES / "no_such_table.md")], CASES / "results_pending.txt")
+
+
+def test_garbled_table_fails():
+    with pytest.raises(results.ResultsError, match="cells"):
+        results.table([(BIQUAD, CASES / "results_table_garbled.md")], CASES / "results_pending.txt")
+
+
+def test_row_of_no_configuration_fails():
+    with pytest.raises(results.ResultsError, match="in no"):
+        results.table([(BIQUAD, CASES / "results_table_unknown.md")], CASES / "results_pending.txt")
+
+
+def test_section_is_replaced_and_its_markers_are_needed(tmp_path):
+    target = tmp_path / "doc.md"
+    target.write_text(f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
+    results.replace_section(target, "new")
+    assert target.read_text() == f"head\n{results.BEGIN}\nnew\n{results.END}\ntail\n"
+    bare = tmp_path / "bare.md"
+    bare.write_text("no section\n")
+    with pytest.raises(results.ResultsError, match="markers"):
+        results.replace_section(bare, "new")

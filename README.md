@@ -36,53 +36,14 @@ Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop
 
 The circuits are hand-written SPICE in cells/, the benches plain ngspice decks in benches/. layout/biquad_core.py draws the core with klayout.db and takes every device size from cells/.
 
+The datasheet for integrators is doc/datasheet.md: pins, operating conditions, the disabled state, the results table below, and the main curves.
+
 ## Results
 
 Every figure below comes from the run `signoff run signoff/biquad.toml` and `signoff run signoff/core.toml` of this revision, made by .ci/run on a clean clone (9.5 minutes on eight cores). "Extracted" means that the core is the Magic extraction of its layout (capacitance only) while the tuning DAC, the buffers and the top level are schematics with junction areas and estimated wire loads. "Schematic" rows simulate no part of the layout. The worst value over the five corners is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| function_typical, rejection 400 kHz against 20 MHz | ≥ 20 dB | 37.3 dB | tt | extracted | met |
-| function | ≥ 20 dB | 33.2 dB | ff_cold | extracted | met |
-| cutoff at the best code (specification: extracted) | 3.8 to 4.2 MHz | 3.90 to 4.03 MHz | fs_cold, sf_cold | extracted | met |
-| code_step | ≤ 8 % | 7.52 % | ff_cold | extracted | met |
-| dc_gain (specification: extracted) | ±0.5 dB | −0.016 dB | ss_hot | extracted | met |
-| peaking (specification: extracted) | ≤ 0.5 dB | 0.046 dB | ff_cold | extracted | met |
-| psrr_100k (specification: extracted) | ≥ 30 dB | 50.6 dB | ss_hot | extracted | met |
-| psrr_1m (stretch) | ≥ 30 dB | 40.2 dB | ss_hot | extracted | met |
-| thd, 100 mVpp at 100 kHz | ≤ −40 dBc | −57.1 dBc | fs_cold | extracted | met |
-| thd_200mvpp (stretch) | ≤ −40 dBc | −48.0 dBc | fs_cold | extracted | met |
-| noise, 10 kHz to 10 MHz (specification: extracted) | ≤ 250 uV | 95.3 uV | ss_hot | extracted | met |
-| pm_ref_buffer | ≥ 55° | 84.9° | ff_cold | extracted | met |
-| pm_out_buffer | ≥ 55° | 78.1° | ff_cold | extracted | met |
-| startup | ≤ 20 us | 12.8 us | ss_hot | extracted | met |
-| supply_current, best code (6) | ≤ 600 uA | 432 uA | tt | extracted | met |
-| model_agreement | ≤ 3 % | no model yet | | | not built, pending |
-| cutoff_mismatch | 3.8 to 4.2 MHz | 3.92 to 4.09 MHz | tt | extracted | met |
-| dc_gain_mismatch | ±0.5 dB | −0.019 dB | tt | extracted | met |
-| peaking_mismatch | ≤ 0.5 dB | 0.11 dB | tt | extracted | met |
-| psrr_100k_mismatch | ≥ 30 dB | 50.8 dB | tt | extracted | met |
-| thd_mismatch | ≤ −40 dBc | −62.2 dBc | tt | extracted | met |
-| core_peaking, core alone at the code-8 current | ≤ 0.5 dB | 0.12 dB | ff_cold | extracted | met |
-
-The project's own rows:
-
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| code_step_mismatch | ≤ 8 % | 7.56 % | tt | extracted | met |
-| q_window, Q from the magnitude at fc/2 and fc | 0.70 to 0.78 | 0.724 to 0.754 | ss_hot, ff_cold | extracted | met |
-| peaking_mismatch_ff_cold | ≤ 0.5 dB | 0.19 dB | ff_cold | extracted | met |
-| thd_mismatch_fs_cold | ≤ −40 dBc | −51.6 dBc | fs_cold | extracted | met |
-| psrr_100k_goal (stretch) | ≥ 40 dB | 50.6 dB | ss_hot | extracted | met |
-| buffer_psrr_100k, one buffer alone | ≥ 46 dB | 50.8 dB | ss_hot | schematic | met |
-| ota_supply, OTA input-referred at 100 kHz | ≤ 2.5 mV/V | 0.27 mV/V | ff_cold | schematic | met |
-| powerdown, en low, less the 10 uA reference | ≤ 1 uA | 0.016 uA | fs_cold | extracted | met |
-| powerdown_hot, ff at 70 °C | ≤ 1 uA | 0.26 uA | ff, 70 °C, 1.3 V | extracted | met |
-| powerdown_fs_hot, fs at 70 °C and 1.3 V | ≤ 1 uA | 0.90 uA | fs, 70 °C, 1.3 V | extracted | met |
-| supply_code15 (stretch) | ≤ 600 uA | 508 uA | tt | extracted | met |
-| output_offset, vout − vin, 3σ (stretch) | ≤ 10 mV | 12.4 mV | tt | extracted | missed, pending |
-| pair_vgs | ≤ 0.40 V | 0.506 V | fs_cold | schematic | unmet, pending |
-| ota_offset_mismatch, σ of one OTA | ≤ 0.45 mV | 0.90 mV | tt | schematic | unmet, pending |
+<!-- results begin: written by doc/results.py -->
+<!-- results end -->
 
 The rows that the specification marks as extracted (cutoff, DC gain, peaking, supply rejection at 100 kHz, noise) run on the extracted core, as every bench that holds the core does. ota_offset_mismatch reads 0.90 mV with the fixed seeds of this run, and 2.6 and 2.0 mV with `--seed 2` and `--seed 3`, so σ is near 2 mV. The `ota` bench also prints the plan's own stretch targets for one OTA at code 8: gain 47.4 to 50.4 dB against 52 dB, phase lag at 4 MHz 8.6 to 10.0° against 8°, and a systematic output current of 44 to 71 nA against 50 nA.
 
@@ -110,15 +71,14 @@ Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6
 | `make margins CORNER=ss_hot CODE=14` | lists VDS − VDSAT of every transistor of the whole circuit at one corner and code |
 | `make plots` | redraws doc/cutoff_vs_code.png from the tune runs of the last `signoff run signoff/biquad.toml` |
 | `make large-signal` | records gain and THD of 100 mVpp tones at 1, 2, 4 and 8 MHz at tt in doc/large_signal.rst |
+| `make model` | compiles model/ota_ls.va with OpenVAF into build/model/ota_ls.osdi, which the model bench loads |
+| `make curves` | redraws the magnitude, supply-rejection and noise plots of doc/ from the last `signoff run signoff/biquad.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (benches/crossings.toml) and records them in doc/crossings.rst |
 
-The machine's ngspice 45, Magic, netgen and the sky130A kit under `$PDK_ROOT` are used as installed. The layout script runs in `$PYTHON_EXE`, which has the klayout module; .ci/run installs the klayout package from PyPI where it is missing. The other Python packages are numpy, scipy, matplotlib and pytest.
+The machine's ngspice 45, OpenVAF, Magic, netgen and the sky130A kit under `$PDK_ROOT` are used as installed. The layout script runs in `$PYTHON_EXE`, which has the klayout module; .ci/run installs the klayout package from PyPI where it is missing. The other Python packages are numpy, scipy, matplotlib and pytest.
 
-## Not built yet
+## Open items
 
-These parts of the specification are not built yet. Each stands on signoff/pending:
-
-- the Verilog-A OTA model compiled by OpenVAF, its model bench and the `model_agreement` row, the long amplitude and code sweeps that the model runs, and the planted OTA slip that the model must see,
-- the datasheet.
+signoff/pending lists every row that is still unmet, with its best figure and reason, and `make pending` prints it.
 
 doc/design_review.rst holds the review of the plan and of the first cut with the run that covers each case, and doc/design_notes.rst each design failure met so far with its cause and fix.
