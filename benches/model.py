@@ -318,6 +318,17 @@ def characterise(workdir, header, netlist):
     return parameters, per_code
 
 
+def buffer_distortion(workdir, header, netlist, amplitude=0.1):
+    """HD2 and HD3 in dBc of the output buffer for a tone of the given peak amplitude about 0.6 V,
+    from its DC transfer."""
+    deck = render("benches/model/buffer_char.sp", workdir, "buffer_char", header=header, netlist=netlist)
+    ngspice(deck)
+    vin, vout = fit.scale_and_value(workdir / "buffer_dc", min_rows=50)
+    inside = abs(vin - 0.6) <= 0.2 + 1e-9
+    _, a1, a2, a3 = fit.polynomial(vin[inside], vout[inside], 0.6, 3)
+    return fit.harmonics_db(a1, a2, a3, amplitude)
+
+
 def write_parameters(workdir, parameters, caps):
     lines = ["* ota_ls model parameters and core capacitances, fitted by benches/model.py at this corner",
              ".model ota_ls_fit ota_ls_model"]
@@ -393,6 +404,7 @@ def main(argv=None):
         top, preamble = model_filter(workdir, card)
         model = filter_cutoffs(workdir, header, netlist, "model", top, preamble)
         error, worst_code = fit.worst_error_pct(model, transistor)
+        buffer_hd2, buffer_hd3 = buffer_distortion(workdir, header, netlist)
     except (BenchError, fit.FitError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         return 1
@@ -410,6 +422,8 @@ def main(argv=None):
     print(f"lag8_alone_deg = {reference['lag_alone']:.3f}")
     print(f"c1_pf = {caps['vx'] * 1e12:.4f}")
     print(f"c2_pf = {caps['vo'] * 1e12:.4f}")
+    print(f"buffer_hd2_200mvpp_db = {buffer_hd2:.2f}")
+    print(f"buffer_hd3_200mvpp_db = {buffer_hd3:.2f}")
     print(f"fc_error_pct = {error:.3f}")
     return 0
 

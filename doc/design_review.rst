@@ -184,7 +184,9 @@ quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
      - moderate
      - The model takes the OTA's gm and current against input common mode
        from ota_ls at each corner. The buffers stay on transistors in the
-       model filter, so their nonlinearity is the transistors' own.
+       model filter, so their nonlinearity is the transistors' own; the
+       bench prints the output buffer's HD2 and HD3 at 200 mVpp from its
+       DC transfer at each corner.
      - ``model`` bench (``model_agreement``, ``ota_alone_vs_core``), and the
        THD comparison at tt at 100 and 200 mVpp in doc/model_sweeps.rst
        (``make model-sweeps``).

@@ -298,6 +298,16 @@ def polynomial(x, y, x_ref, degree):
     return [float(value) for value in np.polynomial.polynomial.polyfit(x - x_ref, y, degree)]
 
 
+def harmonics_db(a1, a2, a3, amplitude):
+    """HD2 and HD3 in dBc of y = a1 x + a2 x^2 + a3 x^3 driven by a tone of peak amplitude:
+    a2 A / (2 a1) and a3 A^2 / (4 a1)."""
+    if a1 <= 0 or amplitude <= 0:
+        raise FitError("harmonics: needs positive gain and amplitude")
+    hd2 = abs(a2) * amplitude / (2 * a1)
+    hd3 = abs(a3) * amplitude ** 2 / (4 * a1)
+    return 20 * math.log10(max(hd2, 1e-12)), 20 * math.log10(max(hd3, 1e-12))
+
+
 def slope_at(x, y, x_at):
     """dy/dx at x_at from the two nearest points either side."""
     x = np.asarray(x, dtype=float)

@@ -240,3 +240,17 @@ def test_unnamed_inner_node_is_found_by_its_capacitors(tmp_path):
     assert sorted((name, a) for name, a, *_ in lines if name.startswith("X")) == [("X0", "vx"), ("X1", "vx"), ("X2", "vo")]
     probe = model_bench.core_probe(tmp_path, CASES / "model_core_unnamed.spice").read_text()
     assert ".subckt biquad_core_probe vdd vss vin vref vo itune net_7" in probe
+
+
+def test_harmonics_of_a_known_polynomial():
+    # a tone of 0.1 V through y = x + 0.2 x^2 - 0.4 x^3: HD2 = 0.01 (-40 dB), HD3 = 0.001 (-60 dB)
+    assert fit.harmonics_db(1.0, 0.2, -0.4, 0.1) == pytest.approx((-40.0, -60.0), abs=1e-9)
+    # found again from a sampled transfer
+    x = np.linspace(-0.2, 0.2, 201)
+    _, a1, a2, a3 = fit.polynomial(x + 0.6, 0.6 + x + 0.2 * x ** 2 - 0.4 * x ** 3, 0.6, 3)
+    assert fit.harmonics_db(a1, a2, a3, 0.1) == pytest.approx((-40.0, -60.0), abs=1e-6)
+
+
+def test_harmonics_without_gain_fail():
+    with pytest.raises(fit.FitError, match="positive gain"):
+        fit.harmonics_db(-1.0, 0.2, -0.4, 0.1)
