@@ -7,7 +7,7 @@ BENCHES := function tune psrr noise thd stability startup ota model
 CORNER ?= tt
 CODE ?= 8
 
-.PHONY: all setup results check test signoff pending margins plots curves large-signal crossings layout layout-png model clean
+.PHONY: all setup results check test signoff pending margins plots curves large-signal model-sweeps crossings layout layout-png model clean
 
 all: results
 
@@ -61,6 +61,17 @@ large-signal: setup
 	signoff sim benches/large_signal.toml large_signal --corner tt --samples 0 --out build/large_signal > build/large_signal.txt 2>&1; \
 	status=$$?; $(PYTHON) meas/large_signal.py build/large_signal/spec/large_signal/tt doc/large_signal.rst \
 	  --status $$status --log build/large_signal.txt --command "make large-signal"
+
+# long sweeps on the fitted ota_ls model at the five corners, into doc/model_sweeps.rst and two plots
+# Each corner leaves its output and exit status in build/sweeps/CORNER.txt and CORNER.status.
+SWEEP_CORNERS := tt ss_hot ff_cold sf_cold fs_cold
+model-sweeps: setup layout model
+	mkdir -p build/sweeps
+	cd build/sweeps && rm -rf $(SWEEP_CORNERS) $(SWEEP_CORNERS:=.status) $(SWEEP_CORNERS:=.txt)
+	printf '%s\n' $(SWEEP_CORNERS) | xargs -P 3 -I {} sh -c \
+	  'signoff sim benches/model_sweeps.toml model_sweeps --corner {} --samples 0 -j 1 --out build/sweeps/{} \
+	  > build/sweeps/{}.txt 2>&1; echo $$? > build/sweeps/{}.status'
+	$(PYTHON) meas/model_sweeps.py build/sweeps doc --command "make model-sweeps"
 
 # each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: setup

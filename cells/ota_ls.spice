@@ -44,8 +44,8 @@ XCASB dn vcp xb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd
 * nfet mirror
 XNI1 dn gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 5 uA unit, W/L of 1.25 keeps the ratio flat over the signal current
 XNI2 dn gn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XNO1 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2.46 l=2 ad=0.7134 as=0.7134 pd=5.5 ps=5.5  $ 1.6 % narrow: the B cascode drain sits 0.3 V under the A one, so the B mirror copies high
-XNO2 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2.46 l=2 ad=0.7134 as=0.7134 pd=5.5 ps=5.5
+XNO1 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2.465 l=2 ad=0.71485 as=0.71485 pd=5.51 ps=5.51  $ 1.4 % narrow: the B cascode drain sits 0.3 V under the A one, so the B mirror copies high
+XNO2 xn gn vss vss sky130_fd_pr__nfet_01v8 w=2.465 l=2 ad=0.71485 as=0.71485 pd=5.51 ps=5.51
 XSN gn gn dn vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ level shifter, deep subthreshold, lifts the nfet mirror input VDS
 XBN gn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ shifter bias in
 XKN dn ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ shifter bias out

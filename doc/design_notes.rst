@@ -385,3 +385,184 @@ tt. Its input capacitance is split the same way: 0.13 pF from each input to
 vss as seen in common mode, and 0.15 pF between the inputs for the pair's
 gate-source capacitance. The worst error over the five corners and codes 0, 8
 and 15 went to 2.2 % (fs_cold).
+
+The three notes below were made in copies of the project, one for each
+attempt, and measured from inside each copy. The ``ota`` bench simulates the
+schematic of ota_ls (``signoff sim signoff/biquad.toml ota --samples 0`` at
+every corner, ``--corner tt --samples 10`` for the fixed seeds). ``tune`` and
+``thd`` simulate the extracted core, redrawn with ``make layout`` in the copy,
+and every redrawn core passed LVS. The fixed seeds stay with their devices on
+the schematic, but Magic numbers the devices of a redrawn core anew, so a
+change to the core meets the ten seeds in a new order on the extracted benches.
+
+Attempts on the OTA's random offset
+-----------------------------------
+
+The row reads 0.90 mV over the ten fixed seeds, but the OTA's true spread is
+more than twice that. With ``--samples 100`` the same bench gives 2.06 mV
+sigma. We also stepped a 1 mV source in series with each gate of ota_ls at tt
+and weighted each step by the kit's threshold mismatch, A/sqrt(WL) with A of
+3.36, 5.46 and 10.9 mV um for nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt. That
+gives 2.18 mV, with these shares of the variance:
+
+============================  ========
+Devices                       Share
+============================  ========
+pfet mirrors (8 units)        62 %
+input pair                    16 %
+nfet mirror (4 units)         15 %
+shifters, bias, cascodes      7 %
+============================  ========
+
+The same sensitivities, applied to the threshold draws of each fixed seed,
+reproduce the ten measured offsets (correlation 0.97). In those ten draws
+the groups happen to cancel. Taken alone over the ten seeds, the A mirror
+outputs spread by 1.26 mV, the nfet mirror by 1.25 mV and the B mirror outputs
+by 1.02 mV, and their sum only by 0.90 mV. A change that cuts one group
+therefore can read worse on this row while the OTA gets better, as the first
+attempt shows. Note that the draws stay with their devices when a size
+changes, so the attempts below are compared on the same random numbers.
+
+- pfet mirror units at four times the area, same W/L (XMAI, XMAO, XMBI, XMBO
+  from 10/0.5 to 20/1 um). The ten seeds give 0.99 mV and 100 samples
+  1.47 mV. The lag at 4 MHz rose to 12.1 to 14.0 degrees (14.0 at ss_hot,
+  9.95 before), and the gain rose to 51.0 to 54.1 dB because the longer
+  units have more output resistance. Not kept for the lag.
+- pfet mirror units as pfet_01v8 instead of pfet_01v8_lvt, same size. The
+  regular device has about half the threshold mismatch (5.86 mV um), but its
+  threshold leaves no headroom at 1.1 V. At ss_hot and fs_cold gm at code 15
+  falls to nothing, and at sf_cold the OTA fails at every code. The ten seeds
+  give 1.50 mV at tt. Not kept.
+- Degeneration resistors twice as long (XR*, l from 43 to 86 um, 0.14 V at
+  5 uA). The ten seeds give 1.24 mV. gm at code 8 falls from 184 to 142 uS at
+  tt, the gain to 42.0 dB at ss_hot and the gm ratio to 1.26 at sf_cold. We
+  read this as the mirrors running out of room, as in the note on headroom at
+  sf_cold, though we did not list the operating points. Not kept.
+- pfet mirror at four times the area as above, and the nfet mirror units at
+  four times the area (XNI 5/4 um, XNO 4.92/4 um, same W/L and the same 1.6 %
+  trim). The ten seeds give 0.63 mV and 100 samples 1.29 mV. The lag is 14.7
+  to 16.9 degrees, the gain 51.2 to 54.4 dB and the systematic offset 14 to
+  35 nA. On the extracted core ``tune`` at tt picks 4.09 MHz with Q = 0.857
+  and 0.47 dB of peaking, above the 0.78 of ``q_window``. Not kept.
+- All of the above and the input pair and the shifters XSA and XSB at four
+  times the area too (XINA, XINB 160/2 um, XSA, XSB 20/1 um). The ten seeds
+  give 0.51 mV and 100 samples 1.05 mV, with 19.5 to 22.0 degrees of lag.
+  The pair's VGS at fs_cold falls to 0.486 V. Not kept.
+
+The row stays open. With the device shares above, 0.45 mV on the ten seeds
+needs more than four times the area of every device of the OTA, and the lag
+at 4 MHz grows with the mirror area.
+
+Attempts on the output offset
+-----------------------------
+
+At DC, OTA3 holds vx at vref plus its own offset, and the two input OTAs and
+OTA4 balance at vx, so vo - vin is the mean offset of OTA1 and OTA2 less half
+the difference of OTA3 and OTA4. Its sigma is that of one OTA. The output
+buffer adds its own. The gate-step method on the ``buffer`` bench gives
+2.45 mV sigma for one miller_buffer at tt, 79 % of it from the mirror load
+XM3A and XM4A (8/1 um pfet_01v8_lvt) and 21 % from the input pair.
+``signoff sim signoff/biquad.toml tune --corner tt --samples 10`` gives
+12.40 mV at 3 sigma for the base. From 2.1 mV for one OTA and 2.45 mV for the
+buffer we would expect
+3 sigma of about 9.7 mV, so the ten seeds read high here.
+
+Note that on the extracted core the fixed seeds do not stay with their
+devices. Magic numbers the devices anew whenever the layout changes, so each
+redrawn core meets the same ten seeds in a new order. The 0.2 % trim of the
+nfet mirror below, with no other effect on the core, moved this figure from
+12.40 to 13.06 mV, and its ten samples do not correlate with the base's. Only
+the buffer attempts, which leave the core's layout alone, are compared on the
+same draws. The others must be read against their expected value.
+
+- Output buffer input pair at four times the area, same W/L (XM1, XM2 from
+  48/1 to 96/2 um). The predicted buffer sigma falls only to 2.21 mV, and
+  ``stability`` shows -0.8 degrees of phase margin for the output buffer at
+  ff_cold (78.1 before). Not run on ``tune``, not kept.
+- Buffer mirror load at four times the area, same W/L (XM3A, XM4A 16/2 um).
+  The output offset reads 10.80 mV. The phase margins stay at 80 degrees or
+  more at every corner, the loop crossover falls from 37 to 59 MHz to 25 to
+  35 MHz, and ``buffer_psrr_100k`` is 50.7 dB at ss_hot (50.8 before). At tt
+  the filter picks 4.02 MHz with Q = 0.741. Not enough alone.
+- The same load at sixteen times the area (32/4 um). 10.65 mV, with the
+  crossover down to 17 to 23 MHz and one sample at Q = 0.785. Once the load is
+  large, the OTAs set the spread.
+- The OTA with both mirrors at four times the area (the fourth attempt of the
+  previous section), with the core redrawn: 6.95 mV, but Q = 0.857 at tt. With
+  the buffer load at 16/2 um as well, 5.39 mV and Q = 0.859.
+- That OTA with C2 raised from 37 to 46 units and the common unit cut from
+  16.8 to 16.25 um, which brings Q back (a first try with 50 units of 15.6 um
+  overshot to Q = 0.677 at ss_hot). The output offset is 6.83 mV and Q is
+  0.707 (ss_hot) to 0.749 (ff_cold), but the largest code step at fs_cold is
+  8.03 % against 8 %, and the OTA keeps its 14.7 to 16.9 degrees of lag. Not
+  kept.
+
+The row stays open. It is met only with the larger OTA mirrors, and those
+need a new capacitor ratio and a wider code range at the same time.
+
+Attempts on the OTA targets at code 8
+-------------------------------------
+
+All on the ``ota`` bench at every corner, on the schematic.
+
+Offset. The nfet mirror output units XNO1 and XNO2 from 2.46 to 2.465 um
+(0.2 % wider) move the systematic offset from 43.6 to 70.5 nA to 20.5 to
+47.6 nA (ff_cold 47.6), inside 50 nA at every corner. Gain and lag move by
+less than 0.01 dB and 0.01 degrees, and the supply sensitivity is 0.12 to
+0.28 mV/V (0.10 to 0.27 before). On the extracted core
+``tune`` gives 4.013 MHz and Q = 0.740 at tt and 3.942 MHz and Q = 0.724 at
+ss_hot (4.008, 0.740 and 3.938, 0.724 before), and ``thd`` at fs_cold
+-56.95 dBc (-57.09 before). ``signoff run signoff/biquad.toml --only spec`` in
+that copy passes 29 of 31 binding items, and the two that fail are the open
+``pair_vgs`` (0.506 V) and ``ota_offset_mismatch`` (0.900 mV). Among the
+stretch rows ``ota_offset`` is now met and ``output_offset`` reads 13.06 mV,
+a new draw of its seeds as explained above. Proposed to keep, although its
+margin at ff_cold is only 2.4 nA.
+
+Phase lag. The nfet mirror shifter XSN was doubled to 80 um for the even term
+when OTA1 and OTA2 were in series. Halving it to 40 um cuts the lag by 1.2
+degrees (7.61 to 8.77, ss_hot 8.77) and moves the offset to -42 to -17 nA.
+With XNO at 2.455 um the offset is -19 to +6 nA. At 20 um (XNO at 2.43 um) the
+lag is 7.20 to 8.25 degrees and the offset -27 to +11 nA, and at 10 um the lag
+still reads 8.12 degrees at ss_hot while the offset spreads over 67 nA. THD at
+fs_cold on the extracted core is -56.40 dBc with 40 um and -56.11 dBc with
+20 um (-57.09 before). Adding 20 fF to one inner node at a time at ss_hot
+moves the lag by 0.06 (xn) to 0.36 degrees (gpa), with gpa, gpb, da and db
+at 0.22 degrees or more, so the rest of the lag is spread over the pfet mirror
+nodes. The 8 degree target stays open at ss_hot.
+
+Gain. All three cascodes at 40/1 um (same W/L, from 20/0.5) raise the gain to
+51.9 to 54.5 dB but cut gm at code 8 by 15 %. The pfet cascodes alone do the same. A shorter
+cascode gate diode XCPD (1.5 and 1 um) cut gm further and a longer one
+restored it, so the longer cascodes need more VSG and squeeze the pfet mirror
+outputs. With XCPD at 3 um long the gain is 53.7 to 58.8 dB, gm is back
+at 189 uS at tt, and the offset is 142 to 192 nA, which fits the B path no
+longer copying high. With XNO back at 2.5 um (the trim is no longer needed) the offset
+is -44 to +9 nA. The lag grows by 0.5 degrees (10.45 at ss_hot), the supply
+sensitivity goes from 0.10 to 0.27 mV/V to 0.67 to 1.09 mV/V, and ``tune``
+gives Q = 0.754 and a 7.76 % code step at tt. With XSN at 20 um as well the
+lag is 7.57 to 8.75 degrees with 53.7 dB of gain at ss_hot, but the offset
+needs another trim (-83 to -14 nA). Not kept, for the lag and the code step.
+
+gm ratio. The input pair at 160/1 um (twice the width) brings the ratio at
+sf_cold from 1.835 to 1.847 and the pair's VGS at fs_cold to 0.484 V, with
+1.5 degrees more lag. The cascode change above gives 1.875, as gm at code 15
+at sf_cold rises from 231 to 237 uS and gm at code 0 hardly moves. The 2.0 target stays
+open.
+
+Model collapse near the passband edge
+-------------------------------------
+
+The first tone sweep of the model (``make model-sweeps``) collapsed every
+second cycle at fs_cold with a 2 MHz, 100 mVpp tone, with vx down at 0.09 V
+against 0.36 V on the transistors. The model scaled the OTA's whole output
+current by its gm factor against the mean of the two inputs, and at fs_cold
+that factor falls to 0.04 at a 0.4 V mean. With a large difference the tail
+node follows the higher input, so OTA4 kept its current while the model let it
+fall, and the damping went. The common mode of the model now moves from the
+mean towards the higher input as the difference grows past vlin, and the
+factor is kept from going below zero. The 2 MHz gain at fs_cold then reads
+0.48 dB against 0.35 dB on the transistors. At 1 MHz the model's THD still
+reads 1.7 to 6.5 dB lower than the transistors' at every corner, which
+doc/model_sweeps.rst states beside its tone sweep. The mirror paths' own large
+signal dynamics are not in the model.

@@ -33,7 +33,9 @@ module ota_ls_model(vdd, vss, inp, inn, out, ntail);
     parameter real k2 = 0.0;
 
     // input common mode: gm (1 + g1 dv + g2 dv^2 + g3 dv^3) and a current ic0 + ic1 dv + ic2 dv^2 + ic3 dv^3
-    // at vd = 0, dv = vcm - vcm_ref held to the fitted range, currents at itail_ref and scaled with itail
+    // at vd = 0, dv = vcm - vcm_ref held to the fitted range, currents at itail_ref and scaled with itail.
+    // With a large difference the tail node follows the higher input, so vcm moves from the mean of the
+    // inputs towards the higher one as vd grows past vlin; the gm factor is kept from going below zero.
     parameter real g1 = 0.0;
     parameter real g2 = 0.0;
     parameter real g3 = 0.0;
@@ -83,7 +85,7 @@ module ota_ls_model(vdd, vss, inp, inn, out, ntail);
     parameter real vn_white = 20e-9 from [0:inf);
     parameter real f_corner = 0.0 from [0:inf);
 
-    real dvt, e, itail, lr, lc, gm, vlin, fp, fd, fz, go, vd, u, vcm, dv, gcm, icm, xh, xl, clamp, iout;
+    real dvt, e, itail, lr, lc, gm, vlin, fp, fd, fz, go, vd, u, vcm, dv, gpoly, gcm, icm, xh, xl, clamp, iout;
 
     analog begin
         dvt = V(ntail, vss) - vtail_ref;
@@ -102,13 +104,14 @@ module ota_ls_model(vdd, vss, inp, inn, out, ntail);
         go = go_ref * exp(go_exp * lr + go_curv * lc * lc);
 
         // common mode
-        vcm = 0.5 * (V(inp, vss) + V(inn, vss));
+        vd = V(inp, inn);
+        vcm = 0.5 * (V(inp, vss) + V(inn, vss)) + 0.5 * vd * tanh(vd / (2 * vlin));
         dv = min(max(vcm, vcm_min), vcm_max) - vcm_ref;
-        gcm = 1.0 + g1 * dv + g2 * dv * dv + g3 * dv * dv * dv;
+        gpoly = 1.0 + g1 * dv + g2 * dv * dv + g3 * dv * dv * dv;
+        gcm = 0.5 * (gpoly + sqrt(gpoly * gpoly + 1e-4));
         icm = itail / itail_ref * (ic0 + ic1 * dv + ic2 * dv * dv + ic3 * dv * dv * dv);
 
         // differential drive through the pole and the doublet, each on a unit-conductance node
-        vd = V(inp, inn);
         u = vd + k2 * vd * vd;
         I(pole) <+ V(pole) - u;
         I(pole) <+ ddt(V(pole)) / (2 * `M_PI * fp);
@@ -126,7 +129,7 @@ module ota_ls_model(vdd, vss, inp, inn, out, ntail);
         I(inp, vss) <+ ddt(cinp * V(inp, vss));
         I(inn, vss) <+ ddt(cinn * V(inn, vss));
         I(inp, inn) <+ ddt(cdiff * V(inp, inn));
-        I(out, vss) <+ -ccm * ddt(vcm);
+        I(out, vss) <+ -ccm * ddt(0.5 * (V(inp, vss) + V(inn, vss)));
 
         // output current noise, gm times the input-referred density
         I(out, vss) <+ white_noise(pow(gm * vn_white, 2), "thermal");

@@ -59,6 +59,10 @@ The core layout measures 478 × 266 um, 127,096 um² (`biquad_core.area_um2` of 
 
 Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6.5 dB at 4 MHz instead of −3 dB, with −25 dBc of THD, and with −22 dBc of THD at 2 MHz (doc/large_signal.rst, `make large-signal`, extracted core). OTA4 keeps one tail, for the reasons in the design notes. The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`, extracted core). Every row holds there but pair_vgs (0.41 to 0.50 V), which is open on signoff/pending, and the plan's own OTA stretch targets.
 
+## Model
+
+model/ota_ls.va is a Verilog-A model of ota_ls, compiled by OpenVAF. The `model` bench (benches/model.py) fits it at each corner: the large-signal and common-mode terms, output conductance, capacitances and noise from ota_ls alone, and gm with its dynamics (a mirror doublet and one pole) from the OTAs in place in the extracted core. It then runs the model filter, in which the four OTAs are the model and the DAC, the tail diode and both buffers stay on transistors, against the transistor filter at codes 0, 8 and 15 (row model_agreement). The model runs the sweeps that are too long for CI (`make model-sweeps`, doc/model_sweeps.rst). Its THD at 100 kHz, at 100 and 200 mVpp, lies within 2.1 dB of the transistors' at every corner; near the passband edge it reads up to 6.5 dB optimistic, as that document records.
+
 ## Use
 
 `signoff` is a tool the project needs. It is installed on the design machine and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending.
@@ -72,6 +76,7 @@ Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6
 | `make plots` | redraws doc/cutoff_vs_code.png from the tune runs of the last `signoff run signoff/biquad.toml` |
 | `make large-signal` | records gain and THD of 100 mVpp tones at 1, 2, 4 and 8 MHz at tt in doc/large_signal.rst |
 | `make model` | compiles model/ota_ls.va with OpenVAF into build/model/ota_ls.osdi, which the model bench loads |
+| `make model-sweeps` | runs the long sweeps on the fitted model at the five corners (THD against amplitude, tones to 10 MHz, cutoff against code beside the transistors) into doc/model_sweeps.rst; about 15 minutes |
 | `make curves` | redraws the magnitude, supply-rejection and noise plots of doc/ from the last `signoff run signoff/biquad.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (benches/crossings.toml) and records them in doc/crossings.rst |
 
