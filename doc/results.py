@@ -23,18 +23,34 @@ class ResultsError(Exception):
     pass
 
 
-def spec_rows(config):
-    """(name, about, figure, stretch) of every [[spec]] of a configuration and the files it includes."""
+def load(config):
     try:
         data = tomllib.loads(Path(config).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResultsError(f"{config}: {error}") from None
-    rows = []
+    parts = [data]
     if "include" in data:
-        rows += spec_rows(ROOT / data["include"])
-    for row in data.get("spec", []):
-        rows.append((row["name"], row.get("about", row["name"]), row["figure"], row.get("stretch", False)))
-    return rows
+        parts = load(ROOT / data["include"]) + parts
+    return parts
+
+
+def spec_rows(config):
+    """(name, about, figure) of every [[spec]] of a configuration and the files it includes."""
+    return [(row["name"], row.get("about", row["name"]), row["figure"])
+            for part in load(config) for row in part.get("spec", [])]
+
+
+def bench_sources(config):
+    """What each plain deck simulates: the extracted core where it holds the core, else schematics."""
+    sources = {}
+    for part in load(config):
+        for bench in part.get("bench", []):
+            if "deck" not in bench:
+                continue
+            text = (ROOT / bench["deck"]).read_text()
+            holds_core = "gasket_biquad.spice" in text or re.search(r"\bbiquad_core\b", text)
+            sources[bench["name"]] = "extracted core" if holds_core else "schematic"
+    return sources
 
 
 def read_table(path):
@@ -69,23 +85,33 @@ def table(configs, pending):
     out = ["| Row | Limit | Worst | Corner | From | Status |", "|---|---|---|---|---|---|"]
     for config, table_path in configs:
         by_about = {}
-        for name, about, figure, stretch in spec_rows(config):
-            by_about.setdefault(about, (name, figure, stretch))
+        for name, about, figure in spec_rows(config):
+            by_about.setdefault(about, (name, figure))
+        sources = bench_sources(config)
         config_name = Path(config).stem
         for row in read_table(table_path):
             if row["Row"] not in by_about:
                 raise ResultsError(f"{table_path}: row {row['Row']!r} is in no [[spec]] of {config}")
-            name, figure, stretch = by_about[row["Row"]]
-            status = row["Status"]
-            source = SOURCES.get(name, "schematic" if "schematic" in status else "extracted")
-            status = re.sub(r"\s+on the (schematic|extracted layout)", "", status)
-            if stretch:
-                status += " (stretch)"
+            name, figure = by_about[row["Row"]]
+            bench = figure.split(".")[0]
+            if name in SOURCES:
+                source = SOURCES[name]
+            elif bench in sources:
+                source = sources[bench]
+            else:
+                raise ResultsError(f"{config}: no bench tells where row {name} comes from")
+            status = re.sub(r"\s+on the (schematic|extracted layout)", "", row["Status"])
             reason = reasons.get(f"{config_name}:spec:{name}")
+            if not reason and status.startswith("missed"):
+                reason = next((text for key, text in reasons.items()
+                               if ":" not in key and re.search(rf"\b{re.escape(name)}\b", text)), None)
+                if not reason:
+                    raise ResultsError(f"row {name} is missed and signoff/pending gives no reason for it")
             if reason:
                 status += f"; pending: {reason}"
             worst = f"{row['Worst']} {row['Unit']}".strip()
-            out.append(f"| {name}: {row['Row']} | {row['Limit']} {row['Unit']} | {worst} | {row['Where']} "
+            limit = f"{row['Limit']} {row['Unit']}".strip()
+            out.append(f"| {name}: {row['Row']} | {limit} | {worst} | {row['Where']} "
                        f"| {source} | {status} |")
     return "\n".join(out)
 

@@ -44,3 +44,17 @@ def test_section_is_replaced_and_its_markers_are_needed(tmp_path):
     bare.write_text("no section\n")
     with pytest.raises(results.ResultsError, match="markers"):
         results.replace_section(bare, "new")
+
+
+def test_missed_stretch_row_takes_its_reason_from_an_own_key():
+    lines = results.table([(BIQUAD, CASES / "results_table_stretch.md")], CASES / "results_pending.txt").splitlines()
+    assert lines[2].startswith("| output_offset: ")
+    assert lines[2].endswith("| extracted core | missed (stretch); pending: output_offset 13.1 mV at 3 sigma over "
+                             "ten samples at tt |")
+
+
+def test_missed_row_with_no_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("stretch_rows       output_offset 13.1 mV\n")
+    with pytest.raises(results.ResultsError, match="ota_gain is missed"):
+        results.table([(BIQUAD, CASES / "results_table_stretch.md")], pending)
