@@ -9,8 +9,12 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """Return (time, value) arrays from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Return (scale, value) arrays from a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The scale is time for a transient and frequency for an AC or noise sweep. Only a real vector
+    is taken, since a complex one brings a third column.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -19,11 +23,11 @@ def read_wrdata(path):
 
     rows = [line for line in lines if line.strip()]
     if not rows:
-        raise WaveformError(f"{path}: empty waveform file")
+        raise WaveformError(f"{path}: empty {'waveform' if scale == 'time' else 'sweep'} file")
 
     header = rows[0].split()
-    if len(header) != 2 or header[0] != "time":
-        raise WaveformError(f"{path}: expected a header 'time <vector>', got {rows[0].strip()!r}")
+    if len(header) != 2 or header[0] != scale:
+        raise WaveformError(f"{path}: expected a header '{scale} <vector>', got {rows[0].strip()!r}")
 
     time = []
     value = []
@@ -45,5 +49,5 @@ def read_wrdata(path):
     if time.size < 2:
         raise WaveformError(f"{path}: fewer than two samples")
     if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase strictly")
+        raise WaveformError(f"{path}: {scale} does not increase strictly")
     return time, value
