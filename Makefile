@@ -84,14 +84,18 @@ build/model/ota_ls.osdi: model/ota_ls.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# biquad core layout, drawn by klayout.db
+# every drawn block, by klayout.db; always redrawn, because a planted fault patches a cell file
+DRAWN := biquad_core tune_dac miller_buffer ref_buffer
 layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/biquad_core.py build/layout/biquad_core.gds
+	$(LAYOUT_PYTHON) layout/tune_dac.py build/layout/tune_dac.gds
+	$(LAYOUT_PYTHON) layout/buffers.py miller_buffer build/layout/miller_buffer.gds
+	$(LAYOUT_PYTHON) layout/buffers.py ref_buffer build/layout/ref_buffer.gds
 
-# picture of the core layout for doc/
+# pictures of the layouts for doc/
 layout-png: layout
-	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/biquad_core.gds doc/biquad_core_layout.png
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build spec

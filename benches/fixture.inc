@@ -27,3 +27,7 @@ Rmid vmid_drive vmid 10k
 Cload vout 0 1p
 
 Xdut vdd 0 vin vout vmid iref en tune0 tune1 tune2 tune3 gasket_biquad
+
+* the top level's wire loads on its inner nets
+.include benches/wire_loads.inc
+Xwires 0 xdut.vref xdut.vo vout xdut.itune xdut.ibref xdut.ibout wire_loads

@@ -33,12 +33,8 @@ XCmid4 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 Xref vdd 0 vmid ref_inn vref ibref en miller_buffer
 Xcore vdd 0 vin vref vo itune biquad_core
 Xout vdd 0 vo out_inn vout ibout en miller_buffer
-CWvref vref 0 40f
-CWvo vo 0 20f
-CWvout vout 0 50f
-CWitune itune 0 15f
-CWibref ibref 0 15f
-CWibout ibout 0 15f
+.include benches/wire_loads.inc
+Xwires 0 vref vo vout itune ibref ibout wire_loads
 Cload vout 0 1p
 
 * loop-gain probes: DC closed through L, AC injected through C

@@ -19,11 +19,4 @@ Xcore vdd vss vin vref vo itune biquad_core
 * output buffer
 Xout vdd vss vo vout vout ibout en miller_buffer
 
-* wire loads, estimate
-CWvref vref vss 40f
-CWvo vo vss 20f
-CWvout vout vss 50f
-CWitune itune vss 15f
-CWibref ibref vss 15f
-CWibout ibout vss 15f
 .ends gasket_biquad

@@ -10,8 +10,8 @@ from conftest import CASES, ROOT
 # The bench opens each buffer loop at its inverting input.
 BENCH_NODES = {"0": "vss", "ref_inn": "vref", "out_inn": "vout"}
 
-# Load and loop probes that the bench adds around the top level
-BENCH_OWN = {"cload", "cref", "cout"}
+# Load, loop probes and wire loads that the bench adds around the top level
+BENCH_OWN = {"cload", "cref", "cout", "xwires"}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -121,6 +121,17 @@ def compare_wiring(top_path, bench_path, cell="gasket_biquad"):
     return differences
 
 
+def wire_load_nets(path):
+    """The nets of the wire_loads instance, named as the top level names them."""
+    for line in logical_lines(path):
+        if line.split()[0] == "xwires":
+            _, (nodes, model, _) = instance(line, {"0": "vss"})
+            if model != "wire_loads":
+                raise WiringError(f"{path}: xwires is a {model}, not wire_loads")
+            return [node.removeprefix("xdut.") for node in nodes]
+    raise WiringError(f"{path}: no xwires instance")
+
+
 def test_stability_bench_matches_top_level():
     differences = compare_wiring(ROOT / "cells" / "gasket_biquad.spice", ROOT / "benches" / "stability.sp")
     assert differences == [], "\n".join(differences)
@@ -149,3 +160,14 @@ def test_missing_instance_fails():
 def test_missing_file_fails():
     with pytest.raises(WiringError, match="no such file"):
         compare_wiring(CASES / "stability_top.spice", CASES / "stability_bench_absent.sp")
+
+
+def test_wire_loads_on_the_same_nets():
+    fixture = wire_load_nets(ROOT / "benches" / "fixture.inc")
+    assert fixture == wire_load_nets(ROOT / "benches" / "stability.sp")
+    assert fixture == ["vss", "vref", "vo", "vout", "itune", "ibref", "ibout"]
+
+
+def test_missing_wire_loads_fail():
+    with pytest.raises(WiringError, match="no xwires instance"):
+        wire_load_nets(CASES / "stability_bench_missing.sp")
