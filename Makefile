@@ -3,7 +3,9 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/biquad.toml
-BENCHES := function tune psrr noise thd stability startup ota model
+BENCHES := function tune psrr noise thd stability startup stopband ota buffer power model
+CONFIGS := biquad core dac buffer refbuf
+JOBS ?= $(shell nproc)
 CORNER ?= tt
 CODE ?= 8
 
@@ -17,16 +19,16 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-# every bench once at one corner, as figures
-results: setup
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+# every bench once at one corner, as figures, on the drawn blocks' extractions
+results: setup layout model
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/results
 
 test: setup model
 	$(PYTHON) -m pytest -q tests
 
+# every configuration whole; a failing one does not stop the others
 signoff: setup layout model
-	signoff run $(CONFIG)
-	signoff run signoff/core.toml
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml -j $(JOBS) || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -8,12 +8,12 @@ Vref vref 0 0.6
 Itune 0 itune 5.56u
 Xcore vdd 0 vin vref vo itune biquad_core
 
-* next stage: the output buffer's non-inverting input device at half its tail current
+* next stage: the output buffer's non-inverting input device with its own tail current
 * In unity gain its source follows vo, as here. The device is repeated from miller_buffer
 * because a bench cell with no layout makes signoff judge the row on the schematic;
 * tests/test_core_bench.py holds it to the buffer's.
-XM2 vdd vo load_tail 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-Iload load_tail 0 6.25u
+XM2 vdd vo load_tail 0 sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+Iload load_tail 0 12.5u
 
 .control
 ac dec 100 1.2k 100Meg

@@ -30,7 +30,7 @@ XCmid1 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCmid2 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCmid3 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCmid4 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-Xref vdd 0 vmid ref_inn vref ibref en miller_buffer
+Xref vdd 0 vmid ref_inn vref ibref en ref_buffer
 Xcore vdd 0 vin vref vo itune biquad_core
 Xout vdd 0 vo out_inn vout ibout en miller_buffer
 .include benches/wire_loads.inc

@@ -11,7 +11,7 @@ XCmid1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCmid2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCmid3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCmid4 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-Xref vdd vss vmid vref vref ibref en miller_buffer
+Xref vdd vss vmid vref vref ibref en ref_buffer
 
 * filter
 Xcore vdd vss vin vref vo itune biquad_core

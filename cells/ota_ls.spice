@@ -10,6 +10,10 @@ XT4 ns ntail vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.6 p
 * input pair
 XINA da inp ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ wide and short for VGS headroom at fs_cold; l=0.5 gains nothing, the lvt threshold rises at short L
 XINB db inn ns vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* The pair's gate-to-source capacitance couples one input to the other through ns, about
+* -40 dB from vin to vo above 30 MHz in OTA1 and OTA2. A capacitor on ns holds it still.
+XCT1 ns vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ two bypass units, about 1 pF, -45 dB of feedthrough
+XCT2 ns vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * pfet mirror A
 XRAI1 vdd sai1 vdd sky130_fd_pr__res_high_po w=1 l=43  $ 0.07 V degeneration at 5 uA, all that 1.1 V at sf_cold leaves

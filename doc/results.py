@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results begin: written by doc/results.py -->"
 END = "<!-- results end -->"
+CONFIGS = ["biquad", "core", "dac", "buffer", "refbuf"]
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 # rows whose figure compares the model with the transistors
@@ -40,16 +41,50 @@ def spec_rows(config):
             for part in load(config) for row in part.get("spec", [])]
 
 
+def drawn_cells(config):
+    """Cells that have a layout in a configuration, so that its benches simulate their extractions."""
+    drawn = set()
+    for part in load(config):
+        library = part.get("library", {})
+        if library.get("layout"):
+            drawn |= set(library.get("cells", []))
+        for cell in part.get("cell", []):
+            if cell.get("layout"):
+                drawn.add(cell["name"])
+            elif "layout" in cell:
+                drawn.discard(cell["name"])
+    return drawn
+
+
+def held_cells(text, cells):
+    """The cells that a netlist instantiates, and those of the top level where it includes it."""
+    held = set()
+    for line in text.splitlines():
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX" and words[-1] in cells:
+            held.add(words[-1])
+    if "cells/gasket_biquad.spice" in text:
+        held |= held_cells((ROOT / "cells" / "gasket_biquad.spice").read_text(), cells)
+    return held
+
+
 def bench_sources(config):
-    """What each plain deck simulates: the extracted core where it holds the core, else schematics."""
+    """What each plain deck simulates: extractions where it holds drawn blocks, schematics elsewhere."""
+    cells = {cell for part in load(config) for cell in part.get("library", {}).get("cells", [])}
+    drawn = drawn_cells(config)
     sources = {}
     for part in load(config):
         for bench in part.get("bench", []):
             if "deck" not in bench:
                 continue
-            text = (ROOT / bench["deck"]).read_text()
-            holds_core = "gasket_biquad.spice" in text or re.search(r"\bbiquad_core\b", text)
-            sources[bench["name"]] = "extracted core" if holds_core else "schematic"
+            held = held_cells((ROOT / bench["deck"]).read_text(), cells)
+            if held and held <= drawn:
+                sources[bench["name"]] = "extracted"
+            elif held & drawn:
+                sources[bench["name"]] = (f"extracted {', '.join(sorted(held & drawn))}, "
+                                          f"schematic {', '.join(sorted(held - drawn))}")
+            else:
+                sources[bench["name"]] = "schematic"
     return sources
 
 
@@ -129,12 +164,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="words that name the run, printed above the table")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff",
-                        help="folder holding biquad/spec/table.md and core/spec/table.md")
+                        help="folder holding NAME/spec/table.md for every configuration")
     parser.add_argument("targets", nargs="+", type=Path, help="files with a results section")
     args = parser.parse_args(argv)
 
-    configs = [(ROOT / "signoff" / "biquad.toml", args.build / "biquad" / "spec" / "table.md"),
-               (ROOT / "signoff" / "core.toml", args.build / "core" / "spec" / "table.md")]
+    configs = [(ROOT / "signoff" / f"{name}.toml", args.build / name / "spec" / "table.md") for name in CONFIGS]
     try:
         text = f"Run: {args.run}\n\n" + table(configs, ROOT / "signoff" / "pending")
         for target in args.targets:

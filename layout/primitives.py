@@ -333,3 +333,166 @@ def columns(pins):
 def place(parent, child, x, y, mirror=False):
     transform = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, x, y)
     parent.insert(db.CellInstArray(child.cell_index(), transform))
+
+
+def interleaved_pair(first, second, source, sides=("top", "bot")):
+    """Single fingers of two devices with one source net, in the order A BB AA BB .. A, so that each drain
+    strip lies between two fingers of its own device and the shared source strip between A and B."""
+    a, b = mos(first, source), mos(second, source)
+    left = {"A": a["fingers"] - 1, "B": b["fingers"]}
+    letters, turn = ["A"], "B"
+    while left["A"] + left["B"]:
+        take = min(2, left[turn])
+        letters += [turn] * take
+        left[turn] -= take
+        turn = "A" if turn == "B" else "B"
+    units, strip = [], a["d"]
+    for letter in letters:
+        device, side = (a, sides[0]) if letter == "A" else (b, sides[1])
+        flip = strip == device["d"]
+        units.append((device, 1, side, flip))
+        strip = device["s"] if flip else device["d"]
+    return units
+
+
+def serpentine(pen, x0, name, source, legs):
+    """A res_high_po folded into an odd number of legs along x, stacked downwards from y = 0.
+
+    Magic reads each bend as half a square short of the centre line, so the centre line is drawn
+    w/2 longer a bend. The heads sit at the top left and the bottom right, each with a rail pin."""
+    device = source[name]
+    width, length = nm(device["w"]), nm(device["l"])
+    head, gap = 2080, 500
+    pitch = width + gap
+    drawn = length + (legs - 1) * width
+    span = (drawn - (legs - 1) * gap) // legs // 5 * 5
+    if span < 2 * width + gap:
+        raise SystemExit(f"{name}: {legs} legs are too many for l = {device['l']}")
+    rest = drawn - (legs - 1) * gap - legs * span
+    xl, xr = x0 + head, x0 + head + span
+    tops = [-600 - k * pitch for k in range(legs)]
+    for k, top in enumerate(tops):
+        start = x0 if k == 0 else xl
+        end = xr + rest if k == legs - 1 else xr
+        pen.rect("poly", start, top - width, end + (head if k == legs - 1 else 0), top)
+        pen.rect("polyres", max(start, xl), top - width, end, top)
+        if k < legs - 1:
+            x = xr - width if k % 2 == 0 else xl
+            pen.rect("poly", x, tops[k + 1] - width, x + width, top)
+            pen.rect("polyres", x, tops[k + 1] - width, x + width, top)
+    right = xr + rest + head
+    nets = device["nets"]
+    pins = []
+    for k, (left, end, net) in enumerate(((x0, xl, nets[0]), (xr + rest, right, nets[1]))):
+        top = tops[0] if k == 0 else tops[-1]
+        bottom, middle = top - width, top - width // 2
+        licon = (left + 80, end) if k == 0 else (left, end - 80)
+        pen.rect("licon", licon[0], middle - 95, licon[1], middle + 95)
+        pen.rect("li", left, bottom, end, top)
+        pen.cuts("mcon", left + 100, bottom + 60, end - 100, top - 60, 170, 190)
+        pen.rect("met1", left + 70, bottom + 30, end - 70, top - 30)
+        pins.append((net, left + 400, end - 400, PAD_Y, "rail", middle))
+    lowest = tops[-1] - width
+    pen.rect("rpm", x0 - 200, lowest - 200, right + 200, -400)
+    pen.rect("npc", x0 - 95, lowest - 95, right + 95, -505)
+    pen.rect("psdm", x0 - 110, lowest - 110, right + 110, -490)
+    return right + 200, pins
+
+
+# rows of units and routing channels
+
+def fingers_of(name, source):
+    """The fingers of a device as devices of one finger each."""
+    device = mos(name, source)
+    return [{**device, "name": f"{name}.{k}", "fingers": 1} for k in range(device["fingers"])]
+
+
+def turned(devices, share=True):
+    """Units for a group from (device, side) pairs. Each is turned to share a strip with the one before it,
+    or with share False to start a new island, which keeps short gates of different nets a riser pitch apart."""
+    units, last = [], None
+    for device, side in devices:
+        ends = [device["s"], device["d"]]
+        if share:
+            flip = last != ends[0] if last in ends else True
+        else:
+            flip = ends[0] == last
+        order = ends[::-1] if flip else ends
+        last = order[device["fingers"] % 2]
+        units.append((device, device["fingers"], side, flip))
+    return units
+
+
+def array_row(pen, x0, devices, rail):
+    """A row of single-finger units in the order given, with a dummy finger at each end.
+
+    Each device is (device, side). A dummy's gate is contacted on the side away from its neighbour's and
+    tied to its outer strip on li. The bars of one gate net on one side are joined into one, so that a
+    riser can land anywhere along it. Returns the right edge and the pins."""
+    def dummy(neighbour):
+        device, side = neighbour
+        return {**device, "name": "dummy", "d": rail, "s": rail, "g": "dummy"}, "bot" if side == "top" else "top"
+
+    row = [dummy(devices[0])] + list(devices) + [dummy(devices[-1])]
+    right, pins = group(pen, x0, turned(row))
+    fw = devices[0][0]["fw"]
+
+    # dummy gates onto their outer strips
+    ties = sorted((pin for pin in pins if pin[0] == "dummy"), key=lambda pin: pin[1])
+    for pin, outward in zip(ties, (-1, 1)):
+        left, right_edge = pin[1] - 100, pin[2] + 100
+        y1, y2 = pin[5]
+        centre = left - SD // 2 if outward < 0 else right_edge + SD // 2
+        pen.rect("li", min(centre - 85, left), y1, max(centre + 85, right_edge), y2)
+        pen.rect("li", centre - 85, min(-fw // 2, y1), centre + 85, max(-fw // 2, y2))
+    pins = [pin for pin in pins if pin[0] != "dummy"]
+
+    # one bar a gate net and side
+    bars = {}
+    for pin in pins:
+        if pin[4] == "bar":
+            bars.setdefault((pin[0], pin[3]), []).append(pin)
+    joined = [pin for pin in pins if pin[4] != "bar"]
+    for (net, y), group_bars in bars.items():
+        low, high = min(pin[1] for pin in group_bars), max(pin[2] for pin in group_bars)
+        y1, y2 = group_bars[0][5]
+        if any(pin[3] == y and pin[0] != net and low < pin[1] < high for pin in pins if pin[4] == "bar"):
+            raise SystemExit(f"the {net} gates of a row are split by another net's on the same side")
+        pen.rect("li", low - 100, y1, high + 100, y2)
+        pen.rect("npc", low - 200, y1 - 100, high + 200, y2 + 100)
+        joined.append((net, low, high, y, "bar", (y1, y2)))
+    return right, joined
+
+
+def channel(pen, spans, bottom):
+    """met2 tracks above y = bottom for (net, x) riser positions, one a net, packed along x.
+    Returns the track heights and the channel's top."""
+    xs = {}
+    for net, x in spans:
+        xs.setdefault(net, []).append(x)
+    tracks, taken = {}, {}
+    for net in sorted(xs, key=lambda n: min(xs[n])):
+        low, high = min(xs[net]), max(xs[net])
+        k = 0
+        while any(not (end + 1200 < low or high + 1200 < start) for start, end in taken.get(k, [])):
+            k += 1
+        tracks[net] = k
+        taken.setdefault(k, []).append((low, high))
+    track_y = {net: bottom + 250 + CHANNEL * k for net, k in tracks.items()}
+    for net, y in track_y.items():
+        pen.rect("met2", min(xs[net]) - 200, y - TRACK_W // 2, max(xs[net]) + 200, y + TRACK_W // 2)
+    return track_y, bottom + CHANNEL * (max(tracks.values(), default=-1) + 1) + 250
+
+
+def riser(pen, x, y, track):
+    """A met3 riser from a pin at height y to a met2 track."""
+    pen.rect("met3", x - RISER_W // 2, min(y, track) - 200, x + RISER_W // 2, max(y, track) + 200)
+    pen.square("via2", x, track, 200)
+
+
+def tap_band(pen, x1, y1, x2, y2, kind):
+    """A straight tap with li on it, contacted along its length, such as a well tie across an array."""
+    pen.rect("tap", x1, y1, x2, y2)
+    pen.rect("li", x1, y1, x2, y2)
+    pen.cuts("licon", x1 + 150, y1 + 150, x2 - 150, y2 - 150, 170, 170)
+    pen.rect("nsdm" if kind == "n" else "psdm", x1 - 125, y1 - 125, x2 + 125, y2 + 125)

@@ -17,7 +17,8 @@ def test_rows_are_named_sourced_and_pending_reasons_kept():
     assert lines[2] == ("| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 "
                         "| at most 3 % | 2.246 % | fs_cold | model against extracted | met |")
     assert lines[3].startswith("| pair_vgs: ")
-    assert "| schematic | missed; pending: 0.506 V at fs_cold against 0.40 V |" in lines[3]
+    assert ("| extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 0.506 V at fs_cold "
+            "against 0.40 V |") in lines[3]
 
 
 def test_missing_table_fails():
@@ -49,7 +50,7 @@ def test_section_is_replaced_and_its_markers_are_needed(tmp_path):
 def test_missed_stretch_row_takes_its_reason_from_an_own_key():
     lines = results.table([(BIQUAD, CASES / "results_table_stretch.md")], CASES / "results_pending.txt").splitlines()
     assert lines[2].startswith("| output_offset: ")
-    assert lines[2].endswith("| extracted core | missed (stretch); pending: output_offset 13.1 mV at 3 sigma over "
+    assert lines[2].endswith("| extracted | missed (stretch); pending: output_offset 13.1 mV at 3 sigma over "
                              "ten samples at tt |")
 
 
@@ -58,3 +59,26 @@ def test_missed_row_with_no_reason_fails(tmp_path):
     pending.write_text("stretch_rows       output_offset 13.1 mV\n")
     with pytest.raises(results.ResultsError, match="ota_gain is missed"):
         results.table([(BIQUAD, CASES / "results_table_stretch.md")], pending)
+
+
+def test_benches_name_what_they_simulate():
+    sources = results.bench_sources(BIQUAD)
+    assert sources["tune"] == "extracted"
+    assert sources["stopband"] == "extracted"
+    assert sources["ota"] == "extracted tune_dac, schematic ota_ls, tail_diode"
+
+
+def test_a_block_without_layout_is_named_as_schematic(tmp_path):
+    config = tmp_path / "partial.toml"
+    config.write_text('''[library]
+cells = ["biquad_core", "tune_dac", "miller_buffer", "ref_buffer"]
+
+[[cell]]
+name = "biquad_core"
+layout = "build/layout/biquad_core.gds"
+
+[[bench]]
+name = "tune"
+deck = "benches/tune.sp"
+''')
+    assert results.bench_sources(config)["tune"] == "extracted biquad_core, schematic miller_buffer, ref_buffer, tune_dac"

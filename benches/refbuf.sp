@@ -1,0 +1,80 @@
+refbuf: reference buffer with the core's two vref gates, loop gain, peaking and supply current
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Ibias 0 ibias 10u
+
+* vmid as at the top level: 0.6 V through 10 kohm onto Cmid
+Vmid vmid_drive 0 dc 0.6 ac 0
+Rmid vmid_drive vmid 10k
+XCmid1 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCmid2 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCmid3 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCmid4 vmid 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+Xref vdd 0 vmid ref_inn vref ibias en ref_buffer
+
+* vref gates of the core: the input pairs of OTA3 (vref on inn) and OTA4 (vref on inp)
+* The devices are repeated from ota_ls, and tests/test_refbuf_bench.py holds them to it.
+* The other gate sits on vx, which C1 holds still above the cutoff. The drains go to a
+* supply of their own, since the mirror inputs that they feed in the core are low impedance.
+* Each tail carries four units at the code-8 current at tt.
+Vpair pair_vdd 0 {vdd}
+Vx vx 0 0.6
+XOTA3_XINA pair_vdd vx tail3 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XOTA3_XINB pair_vdd vref tail3 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Itail3 tail3 0 22.2u
+XOTA4_XINA pair_vdd vref tail4 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XOTA4_XINB pair_vdd vx tail4 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Itail4 tail4 0 22.2u
+
+* vref wiring, as in benches/wire_loads.inc
+Cwire vref 0 40f
+
+* loop-gain probe: DC closed through L, AC injected through C
+Lref vref ref_inn 1G
+Cref ref_inject ref_inn 1
+Vref_probe ref_inject 0 dc 0 ac 1
+
+.control
+op
+let idd_ua = -i(vdd)*1e6
+echo "idd_ua = $&idd_ua"
+
+* loop gain
+ac dec 100 1k 1G
+let loop = -v(vref)/v(ref_inn)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac unity when loop_db=0 fall=1
+meas ac unity_phase find loop_deg at=unity
+let pm_deg = 180 + unity_phase
+echo "pm_deg = $&pm_deg"
+
+* The gain margin is the least distance below 0 dB wherever the phase lies beyond -180 deg.
+let deepest = vecmin(loop_deg)
+if deepest > -180
+  echo "note: the loop phase stays above -180 deg up to 1 GHz, so the margin is read at 1 GHz"
+  echo "note: it is a lower bound while the loop gain keeps falling"
+  meas ac loop_end find loop_db at=1G
+  let gain_margin_db = -loop_end
+else
+  let beyond = loop_deg le -180
+  let gain_beyond = loop_db*beyond - 1000*(1 - beyond)
+  let gain_margin_db = -vecmax(gain_beyond)
+end
+echo "gain_margin_db = $&gain_margin_db"
+
+* closed loop: probe shorted, drive from vmid
+alter lref = 1e-15
+alter cref = 1e-18
+alter @vref_probe[acmag] = 0
+alter @vmid[acmag] = 1
+ac dec 100 1k 1G
+let closed_db = db(v(vref)/v(vmid))
+meas ac closed_low find closed_db at=1k
+meas ac closed_max max closed_db from=1Meg to=1G
+let peaking_db = closed_max - closed_low
+echo "peaking_db = $&peaking_db"
+.endc
+.end

@@ -1,0 +1,270 @@
+# Layout of miller_buffer and ref_buffer on sky130A, one cell file at a time
+import re
+import sys
+
+import klayout.db as db
+
+from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, PITCH, RISER_W, ROOT, Pen, columns, common_centroid_pair,
+                        draw_pin, group, interleaved_pair, mim, mos, nm, read_cell, ring, serpentine, stack, units_of)
+
+CAP_GAP = 3000
+SPREADS = 10
+SHIFTS = 10
+
+
+def ports_of(name):
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    return re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I).group(1).split()
+
+
+def split(source, name):
+    """A device as two halves of its fingers, so that they can flank the rest of a mirror."""
+    device = source[name]
+    fingers = int(device.get("nf", 1))
+    parts = {}
+    for suffix, count in (("L", fingers // 2), ("R", fingers - fingers // 2)):
+        if count:
+            parts[name + suffix] = {**device, "nf": str(count), "w": str(float(device["w"]) * count / fingers)}
+    return parts
+
+
+def matched(first, second, source, sides=("top", "bot")):
+    """Two matched devices: interleaved finger by finger about a shared source, else in ABBA units of two."""
+    a, b = mos(first, source), mos(second, source)
+    if a["s"] == b["s"]:
+        return interleaved_pair(first, second, source, sides)
+    if a["fingers"] == b["fingers"] and a["fingers"] % 2 == 0:
+        return common_centroid_pair(first, second, source)
+    return units_of([first, second], source)
+
+
+def rows(name, source):
+    """The device groups of both rows, checked against the cell file."""
+    named = ["XM1", "XM2", "XM3A", "XM4A", "XM3B", "XM4B", "XM6"]
+    absent = [device for device in named if device not in source]
+    if absent:
+        raise SystemExit(f"{name}: the layout places {absent}, which cells/{name}.spice does not hold")
+    nfets = [device for device, data in source.items() if "nfet" in data["model"]]
+    diodes = [device for device in nfets if source[device]["nets"][0] == source[device]["nets"][1]]
+    if len(diodes) != 1:
+        raise SystemExit(f"{name}: the layout needs one nfet bias diode, and cells/{name}.spice holds {diodes}")
+    diode = diodes[0]
+    bias_net = source[diode]["nets"][1]
+
+    # nfet row: the bias mirror with its largest device split about the diode, the input pair, the rest
+    mirror = [device for device in nfets if device != diode and source[device]["nets"][1:3] == [bias_net, "vss"]]
+    if not mirror:
+        raise SystemExit(f"{name}: nothing in cells/{name}.spice copies the bias diode {diode}")
+    sink = max(mirror, key=lambda device: int(source[device].get("nf", 1)))
+    halves = split(source, sink)
+    pieces = list(halves)
+    others = [device for device in mirror if device != sink]
+    middle = len(others) // 2
+    order = others[:middle] + pieces[:1] + [diode] + pieces[1:] + others[middle:]
+    bias = {**source, **halves}
+    used = {diode, *mirror, *named}
+    rest_n = [device for device in nfets if device not in used]
+    n_groups = [units_of(order, bias), matched("XM1", "XM2", source)]
+    if rest_n:
+        n_groups.append(units_of(rest_n, source))
+
+    # pfet row: the mirror load, its cascodes, the second stage, the rest
+    rest_p = [device for device, data in source.items() if "pfet" in data["model"] and device not in used]
+    p_groups = [matched("XM3A", "XM4A", source, ("top", "top")), matched("XM3B", "XM4B", source),
+                units_of(["XM6"], source)]
+    if rest_p:
+        p_groups.append(units_of(rest_p, source))
+
+    resistors = [device for device, data in source.items() if "res_high_po" in data["model"]]
+    for device in resistors:
+        if source[device]["nets"][2] != "vss":
+            raise SystemExit(f"{name}: {device} sits on the substrate, so its body terminal must be vss")
+    caps = [device for device, data in source.items() if "cap_mim" in data["model"]]
+    placed = used | set(rest_n) | set(rest_p) | set(resistors) | set(caps)
+    missing = set(source) - placed
+    if missing:
+        raise SystemExit(f"{name}: devices with no place in the layout: {sorted(missing)}")
+    return n_groups, p_groups, resistors, caps
+
+
+def draw_row(pen, groups, gap, start=0):
+    """Transistor groups along x; returns the right end and the pins."""
+    pins = []
+    x = start
+    for units in groups:
+        x, more = group(pen, x, units)
+        pins += more
+        x += gap
+    return x - gap, pins
+
+
+def legs_for(device, source, height):
+    """The most legs, odd in number and at least 4 um long, that fit in the height of a row."""
+    pitch = nm(source[device]["w"]) + 500
+    legs = max(1, (height // pitch - 1) // 2 * 2 + 1)
+    while legs > 1 and nm(source[device]["l"]) < legs * 4000:
+        legs -= 2
+    return legs
+
+
+def buffer(layout, name):
+    source = read_cell(name)
+    ports = ports_of(name)
+    n_groups, p_groups, resistors, caps = rows(name, source)
+    cell = layout.create_cell(name)
+    pen = Pen(cell)
+    heights = [max(unit[0]["fw"] for units in groups for unit in units) for groups in (n_groups, p_groups)]
+
+    # Both rows share one set of riser columns. Where a stretch of the rows holds more pins than
+    # columns, the pfet row is shifted, and failing that both rows are spread, until every pin finds one.
+    attempts = [(spread, shift) for spread in range(SPREADS) for shift in range(SHIFTS)]
+    for spread, shift in attempts:
+        gap, start = GROUP_GAP + spread * PITCH, shift * PITCH
+        scratch = layout.create_cell(f"{name}_scratch")
+        pens = [Pen(scratch), Pen(scratch, flip=True)]
+        n_right, n_row = draw_row(pens[0], n_groups, gap)
+        p_right, p_row = draw_row(pens[1], p_groups, gap, start)
+
+        # capacitors beside the pfet well, each with a strap column to either plate
+        well_x = (-1500, p_right + 1500)
+        cap_pins, cap_places = [], []
+        x0 = well_x[1] + 400 + CAP_GAP
+        for device in caps:
+            width, length = nm(source[device]["w"]), nm(source[device]["l"])
+            top, bottom = source[device]["nets"][:2]
+            cap_places.append((x0, width, length, top, bottom))
+            cap_pins += [(bottom, x0 + 700, x0 + width - 700), (top, x0 + 700, x0 + width - 700)]
+            x0 += width + CAP_GAP
+
+        # each resistor at the end of the shorter row, on the substrate beyond the caps in the upper one
+        ends, starts = [n_right, x0 - CAP_GAP], [n_right + gap, x0]
+        serpentines = []
+        for device in resistors:
+            row = 0 if starts[0] <= starts[1] else 1
+            legs = legs_for(device, source, heights[row])
+            ends[row], more = serpentine(pens[row], starts[row], device, source, legs)
+            serpentines.append((row, starts[row], device, legs))
+            (n_row, p_row)[row].extend(more)
+            starts[row] = ends[row] + gap
+        n_bottom, p_depth = scratch.bbox().bottom, scratch.bbox().top
+        scratch.delete()
+        right = max(ends)
+
+        every = n_row + p_row
+        try:
+            chosen = columns([(pin[0], pin[1], pin[2]) for pin in every] + cap_pins)
+        except SystemExit:
+            if (spread, shift) == attempts[-1]:
+                raise
+            continue
+        break
+    straps = [chosen[len(every) + k] for k in range(len(cap_pins))]
+
+    # ports at the left edge: vss and vdd on straps, the signals on pads
+    port_x = {net: -2800 for net in ports}
+    port_x["vdd"], port_x["vss"] = well_x[0] + 300, -4400
+    spans = {}
+    for index, pin in enumerate(every):
+        spans.setdefault(pin[0], []).append(chosen[index])
+    for (net, _, _), x in zip(cap_pins, straps):
+        spans.setdefault(net, []).append(x)
+    for net in ports:
+        spans.setdefault(net, []).append(port_x[net])
+
+    # channel tracks: the ports first, then the rest packed by left edge
+    tracks = {net: k for k, net in enumerate(ports)}
+    ends = {k: (min(spans[net]), max(spans[net])) for net, k in tracks.items()}
+    for net in sorted(set(spans) - set(tracks), key=lambda n: min(spans[n])):
+        k = len(ports)
+        while k in ends and not (ends[k][1] + 1200 < min(spans[net]) or max(spans[net]) + 1200 < ends[k][0]):
+            k += 1
+        tracks[net] = k
+        old = ends.get(k, (min(spans[net]), max(spans[net])))
+        ends[k] = (min(old[0], min(spans[net])), max(old[1], max(spans[net])))
+    channel = 1600
+    track_y = {net: channel + 250 + CHANNEL * k for net, k in tracks.items()}
+    channel_top = channel + CHANNEL * (max(tracks.values()) + 1) + 250
+    for net, xs in spans.items():
+        y = track_y[net]
+        pen.rect("met2", min(xs) - 200, y - 150, max(xs) + 200, y + 150)
+
+    # both rows in place, the pfet row in its well and ring
+    ring_n_y = channel_top + 1200
+    p_y = ring_n_y + 600 + 600 + 1000
+    pen_p = Pen(cell, 0, p_y, flip=True)
+    draw_row(pen, n_groups, gap)
+    draw_row(pen_p, p_groups, gap, start)
+    for row, x, device, legs in serpentines:
+        serpentine([pen, pen_p][row], x, device, source, legs)
+    well = (well_x[0], ring_n_y, well_x[1], p_y + p_depth + 1600)
+    ring(pen, *well, "n")
+    pen.rect("nwell", well[0] - 400, well[1] - 400, well[2] + 400, well[3] + 400)
+
+    # Capacitors above the channel, so that no track passes under another net's plate.
+    # A met3 strap drops from each bottom plate and a met4 strap from each top plate to its track.
+    cap_y = channel_top + 2500
+    cap_top = cap_y
+    for k, (x0, width, length, top, bottom) in enumerate(cap_places):
+        pen.rect("met3", x0 - 200, cap_y - 200, x0 + width + 200, cap_y + length + 200)
+        mim(pen, x0, cap_y, width, length)
+        low, high = straps[2 * k], straps[2 * k + 1]
+        pen.rect("met3", low - 250, track_y[bottom] - 250, low + 250, cap_y)
+        stack(pen, low, track_y[bottom], 2, 3)
+        pen.rect("met4", high - 300, track_y[top] - 300, high + 300, cap_y + 1000)
+        stack(pen, high, track_y[top], 2, 4)
+        cap_top = max(cap_top, cap_y + length + 200)
+
+    # outer ring
+    outer = (port_x["vss"] - 2100, n_bottom - 1500, right + 3500, max(well[3], cap_top) + 2000)
+    ring(pen, *outer, "p")
+
+    # pins and risers
+    for index, pin in enumerate(every):
+        x = chosen[index]
+        net = pin[0]
+        if index < len(n_row):
+            y = pin[3]
+            draw_pin(pen, pin, x)
+        else:
+            y = pen_p.y(pin[3])
+            draw_pin(pen_p, pin, x)
+        ty = track_y[net]
+        pen.rect("met3", x - RISER_W // 2, min(y, ty) - 200, x + RISER_W // 2, max(y, ty) + 200)
+        pen.square("via2", x, ty, 200)
+
+    # supply straps: vss across the outer ring, vdd up the left side of the well ring
+    labels = cell.shapes(layout.layer(*LABEL_LAYERS["met3"]))
+    x = port_x["vss"]
+    pen.rect("met3", x - 500, outer[1], x + 500, outer[3])
+    for y in (outer[1] + 300, outer[3] - 300):
+        stack(pen, x, y, 1, 3)
+    pen.square("via2", x, track_y["vss"], 200)
+    labels.insert(db.Text("vss", x, outer[3] - 300))
+    x = port_x["vdd"]
+    pen.rect("met3", x - 300, track_y["vdd"] - 300, x + 300, well[3])
+    for y in (well[1] + 300, well[3] - 300):
+        stack(pen, x, y, 1, 3)
+    pen.square("via2", x, track_y["vdd"], 200)
+    labels.insert(db.Text("vdd", x, well[3] - 300))
+
+    # signal ports
+    for net in ports:
+        if net in ("vdd", "vss"):
+            continue
+        x, y = port_x[net], track_y[net]
+        stack(pen, x, y, 2, 3)
+        labels.insert(db.Text(net, x, y))
+    return cell
+
+
+def main(name, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    buffer(layout, name)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: buffers.py CELL OUT.gds")
+    main(*sys.argv[1:])
