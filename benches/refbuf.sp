@@ -2,6 +2,7 @@ refbuf: reference buffer with the core's two vref gates, loop gain, peaking and 
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+* ibias comes from the bench, so idd_ua is what the buffer draws from vdd besides it
 Ibias 0 ibias 10u
 
 * vmid as at the top level: 0.6 V through 10 kohm onto Cmid
@@ -18,15 +19,15 @@ Xref vdd 0 vmid ref_inn vref ibias en ref_buffer
 * The devices are repeated from ota_ls, and tests/test_refbuf_bench.py holds them to it.
 * The other gate sits on vx, which C1 holds still above the cutoff. The drains go to a
 * supply of their own, since the mirror inputs that they feed in the core are low impedance.
-* Each tail carries four units at the code-8 current at tt.
+* Each tail carries four units at the code-8 current at tt (5.3 uA each).
 Vpair pair_vdd 0 {vdd}
 Vx vx 0 0.6
 XOTA3_XINA pair_vdd vx tail3 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XOTA3_XINB pair_vdd vref tail3 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-Itail3 tail3 0 22.2u
+Itail3 tail3 0 21.2u
 XOTA4_XINA pair_vdd vref tail4 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XOTA4_XINB pair_vdd vx tail4 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-Itail4 tail4 0 22.2u
+Itail4 tail4 0 21.2u
 
 * vref wiring, as in benches/wire_loads.inc
 Cwire vref 0 40f
@@ -56,8 +57,7 @@ let deepest = vecmin(loop_deg)
 if deepest > -180
   echo "note: the loop phase stays above -180 deg up to 1 GHz, so the margin is read at 1 GHz"
   echo "note: it is a lower bound while the loop gain keeps falling"
-  meas ac loop_end find loop_db at=1G
-  let gain_margin_db = -loop_end
+  let gain_margin_db = -loop_db[length(loop_db) - 1]
 else
   let beyond = loop_deg le -180
   let gain_beyond = loop_db*beyond - 1000*(1 - beyond)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet curves (magnitude, supply rejection, output noise) from the tune, psrr and noise runs of a signoff run."""
+"""Datasheet curves (magnitude, supply rejection, output noise, stopband) from the tune, psrr, noise and stopband
+runs of a signoff run."""
 
 import argparse
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas.stopband import attenuation_db  # noqa: E402
 from meas.sweep import SweepError, read_sweep  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "sf_cold", "fs_cold"]
@@ -15,9 +17,12 @@ FC_TARGET = 4e6
 PSRR_MIN_DB = 30
 
 # curve file and swept band of each bench
-FILES = {"tune": "tune_vout.txt", "psrr": "psrr_vout.txt", "noise": "noise_vout.txt"}
-BANDS = {"tune": (1e3, 100e6), "psrr": (1e3, 10e6), "noise": (10e3, 10e6)}
-PNGS = {"magnitude": "magnitude_tt.png", "psrr": "psrr_vs_frequency.png", "noise": "noise_density.png"}
+FILES = {"tune": "tune_vout.txt", "psrr": "psrr_vout.txt", "noise": "noise_vout.txt", "stopband": "stopband_vout.txt"}
+BANDS = {"tune": (1e3, 100e6), "psrr": (1e3, 10e6), "noise": (10e3, 10e6), "stopband": (1e3, 1e9)}
+PNGS = {"magnitude": "magnitude_tt.png", "psrr": "psrr_vs_frequency.png", "noise": "noise_density.png",
+        "stopband": "stopband_vs_frequency.png"}
+STOPBAND = (50e6, 1e9)
+STOPBAND_MIN_DB = 40
 
 
 class RunError(Exception):
@@ -109,11 +114,22 @@ def integrated_uv(frequency, density_nv):
     return float(np.sqrt(segments.sum())) * 1e6
 
 
+def stopband(path):
+    """Frequency, gain in dB relative to the lowest frequency, and the least attenuation in the stopband."""
+    frequency, gain_db = sweep(path, "stopband")
+    try:
+        least, _ = attenuation_db(frequency, gain_db, *STOPBAND)
+    except SweepError as error:
+        raise RunError(str(error)) from None
+    return frequency, gain_db - gain_db[0], least
+
+
 def load(spec_dirs):
     """Every curve, or RunError naming the first file that is missing or unreadable."""
     curves = {"magnitude": magnitude(locate(spec_dirs, "tune", "tt"))}
     curves["psrr"] = {corner: rejection(locate(spec_dirs, "psrr", corner)) for corner in CORNERS}
     curves["noise"] = {corner: noise_density(locate(spec_dirs, "noise", corner)) for corner in CORNERS}
+    curves["stopband"] = {corner: stopband(locate(spec_dirs, "stopband", corner)) for corner in CORNERS}
     return curves
 
 
@@ -127,7 +143,7 @@ def draw(curves, out_dir):
     # magnitude at tt
     frequency, relative_db, fc = curves["magnitude"]
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    axes.semilogx(frequency, relative_db, label=f"extracted core, fc {fc / 1e6:.2f} MHz")
+    axes.semilogx(frequency, relative_db, label=f"extracted, fc {fc / 1e6:.2f} MHz")
     axes.semilogx(frequency, butterworth_db(frequency), "--", color="0.3", linewidth=1,
                   label="ideal Butterworth, 4 MHz")
     axes.axhline(-3, color="tab:red", linewidth=0.8, linestyle=":", label="-3 dB")
@@ -136,7 +152,7 @@ def draw(curves, out_dir):
     axes.set_ylim(max(relative_db.min(), -80) - 5, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain re low frequency (dB)")
-    axes.set_title("Magnitude at the best code, tt, extracted core")
+    axes.set_title("Magnitude at the best code, tt, extracted")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
@@ -154,7 +170,7 @@ def draw(curves, out_dir):
     axes.set_ylim(bottom=min(min(psrr_db.min() for _, psrr_db in curves["psrr"].values()), PSRR_MIN_DB) - 10)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("supply rejection, vdd to vout (dB)")
-    axes.set_title("Supply rejection, extracted core")
+    axes.set_title("Supply rejection, extracted")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -169,11 +185,27 @@ def draw(curves, out_dir):
     axes.set_ylim(bottom=0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/sqrt(Hz))")
-    axes.set_title("Output noise density, extracted core")
+    axes.set_title("Output noise density, extracted")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, title="corner, 10 kHz to 10 MHz", title_fontsize=7)
     figure.tight_layout()
     figure.savefig(out_dir / PNGS["noise"])
+    plt.close(figure)
+
+    # stopband at every corner
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for corner, (frequency, relative_db, least) in curves["stopband"].items():
+        axes.semilogx(frequency, relative_db, label=f"{corner}, {least:.1f} dB")
+    axes.plot(STOPBAND, [-STOPBAND_MIN_DB] * 2, color="k", linewidth=1.2, label=f"at most -{STOPBAND_MIN_DB} dB")
+    axes.set_xlim(1e6, 1e9)
+    axes.set_ylim(-100, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain re low frequency (dB)")
+    axes.set_title("Stopband at the best code, extracted")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, title="corner, least attenuation 50 MHz to 1 GHz", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out_dir / PNGS["stopband"])
     plt.close(figure)
 
 
@@ -200,7 +232,8 @@ def main(argv=None):
         noise_frequency, density_nv = curves["noise"][corner]
         print(f"{corner} psrr_100k_db {value_at(frequency, psrr_db, 100e3):.1f}"
               f" psrr_1m_db {value_at(frequency, psrr_db, 1e6):.1f}"
-              f" noise_uv {integrated_uv(noise_frequency, density_nv):.1f}")
+              f" noise_uv {integrated_uv(noise_frequency, density_nv):.1f}"
+              f" stopband_db {curves['stopband'][corner][2]:.1f}")
     return 0
 
 

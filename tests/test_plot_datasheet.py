@@ -16,6 +16,7 @@ GOOD = {
     "tune": "datasheet_magnitude_2mhz.txt",
     "psrr": "datasheet_psrr_50db.txt",
     "noise": "datasheet_noise_flicker.txt",
+    "stopband": "datasheet_stopband_4mhz.txt",
 }
 
 
@@ -111,19 +112,30 @@ def test_integrated_white_noise():
 
 
 # whole run
-def test_main_draws_the_three_curves(tmp_path, capsys):
+def test_stopband_of_a_4mhz_butterworth():
+    frequency, relative_db, least = plot_datasheet.stopband(CASES / "datasheet_stopband_4mhz.txt")
+    assert least == pytest.approx(43.88, abs=0.02)
+    assert relative_db[0] == 0
+
+
+def test_stopband_short_of_1ghz_fails():
+    with pytest.raises(plot_datasheet.RunError, match="expected 1000 to 1e\\+09 Hz"):
+        plot_datasheet.stopband(CASES / "stopband_short.txt")
+
+
+def test_main_draws_every_curve(tmp_path, capsys):
     spec_dir = spec_tree(tmp_path / "spec")
     assert plot_datasheet.main([str(spec_dir), str(tmp_path / "out")]) == 0
     for png in plot_datasheet.PNGS.values():
         assert (tmp_path / "out" / png).is_file()
     printed = capsys.readouterr().out
     assert "tt fc_mhz 1.998" in printed
-    assert "fs_cold psrr_100k_db 50.0 psrr_1m_db 30.0 noise_uv 52.6" in printed
+    assert "fs_cold psrr_100k_db 50.0 psrr_1m_db 30.0 noise_uv 52.6 stopband_db 43.9" in printed
 
 
 def test_main_takes_runs_from_several_folders(tmp_path):
     first = spec_tree(tmp_path / "first", benches={"tune": GOOD["tune"], "psrr": GOOD["psrr"]})
-    second = spec_tree(tmp_path / "second", benches={"noise": GOOD["noise"]})
+    second = spec_tree(tmp_path / "second", benches={"noise": GOOD["noise"], "stopband": GOOD["stopband"]})
     assert plot_datasheet.main([str(first), str(second), str(tmp_path / "out")]) == 0
 
 
