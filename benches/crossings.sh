@@ -5,7 +5,7 @@ set -u
 cd "$(dirname "$0")/.."
 
 corners="ss_cold ff_hot_low ff_hot_high sf_hot_high fs_hot_high ss_hot_rc_low ff_cold_rc_high"
-benches="ota tune stability power function"
+benches="ota tune stability power function stopband"
 out=build/crossings
 doc=doc/crossings.rst
 rm -rf "$out"
@@ -27,9 +27,9 @@ done | xargs -P 4 -n 2 sh -c '
   echo
   echo "Each block's shortest bench run once at the crossings of the specification's"
   echo "ranges that the five sign-off corners leave out (benches/crossings.toml), with"
-  echo "the extracted core and the other blocks on their schematics. ota is the OTA,"
-  echo "tune the core with the tuning DAC, stability the two buffers, power the enable"
-  echo "and the highest code, function the whole filter. Mismatch samples are left out."
+  echo "every drawn block extracted. ota is the OTA, tune the core with the tuning DAC,"
+  echo "stability the two buffers, power the enable and the highest code, function and"
+  echo "stopband the whole filter. Mismatch samples are left out."
   echo "Every row is run at every crossing, including rows that the sign-off runs hold"
   echo "at one corner only. The lines below are signoff's own, unedited."
   echo

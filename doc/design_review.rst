@@ -5,10 +5,12 @@ The plan was reviewed by reading before any circuit was drawn, from the
 specification, the plan and the kit's device cards. A second reading of the
 fixed plan added two cases (R2-1 and R2-2), and a review of the first cut, with
 its whole ``signoff run`` repeated and the supply ripple probed on every inner
-node, added R1 to R13. Every case below was worked through with numbers. The table gives the failing case, its severity, the fix taken
+node, added R1 to R13. A review of the built filter, with the whole filter
+swept to 1 GHz, added R3-1 to R3-10. Every case below was worked through with numbers. The table gives the failing case, its severity, the fix taken
 into the design and the run that covers it. A run marked *not built yet* does
 not exist in the project, and its case stays open on ``signoff/pending``. Figures
-quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
+quoted are from ``signoff run`` on the configuration named, and say whether
+they come from the schematic or the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +53,7 @@ quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
      - serious
      - The model carries the phase of gm at 4 MHz as an equivalent pole, with
        output conductance and input and output capacitance.
-     - ``model_agreement``: *not built yet*.
+     - ``model_agreement`` (met, the model bench at five corners).
    * - DR-5
      - The symmetrical OTA's two unequal paths give a second-order term that
        adds in OTA1 and OTA2. At 40 dB of OTA gain THD is -37 dBc when cold.
@@ -211,3 +213,85 @@ quoted are from the schematic, in ``signoff run signoff/biquad.toml``.
      - Stability rerun with the lighter load. The compensation node sits on
        the load side.
      - ``pm_ref_buffer``, ``pm_out_buffer``.
+   * - R3-1
+     - On a fresh clone the README's main command, ``make``, stopped at once,
+       because the results target did not build the layouts and the model
+       that its benches simulate, and CI ran only ``make check``.
+     - moderate
+     - ``make`` builds every layout and the model before it runs the benches,
+       and .ci/run runs ``make`` and then ``make check``.
+     - .ci/run on a clean clone with an empty HOME.
+   * - R3-2
+     - The review table still said the model agreement was not built.
+     - moderate
+     - Every row states its present state and the run that covers it.
+     - This table.
+   * - R3-3
+     - Above the cutoff the response stopped falling: vo near -40 dB from 24 to
+       60 MHz, vref ringing near 120 MHz, and a bump in vout near 100 MHz.
+     - serious
+     - Probing found three paths (design notes). The input pair's
+       gate-to-source capacitance coupled vin to vo through the tail node of
+       OTA1 and OTA2, now held by 1 pF on each OTA's tail. The output buffer
+       peaked by 5 dB at 100 MHz with 6 dB of gain margin, and is now
+       degenerated between split tails. The reference buffer is sized for
+       its own load (R3-9).
+     - ``stopband`` (own row, at least 40 dB from 50 MHz to 1 GHz, every
+       corner, ``signoff run signoff/biquad.toml``).
+   * - R3-4
+     - The reference buffer was the output buffer's cell and sank 100 uA in its
+       second stage to drive two gates.
+     - moderate
+     - ref_buffer keeps the topology and the first stage and has its own
+       second stage, REFBUF_SIZES.
+     - ``supply_current``, ``psrr``, ``noise``; the refbuf configuration.
+   * - R3-5
+     - Only the core was drawn, so the IP could not be placed as a macro.
+     - serious
+     - tune_dac, miller_buffer and ref_buffer are drawn by short scripts on
+       one module of primitives, each with its own configuration, and every
+       bench of the biquad configuration simulates their extractions. The
+       top cell is not built yet and stands on ``signoff/pending``.
+     - ``signoff run`` on the dac, buffer and refbuf configurations (DRC, LVS,
+       extraction and their rows); the top configuration is not built yet.
+   * - R3-6
+     - A stopband row from 40 MHz has no margin even on an ideal response.
+     - serious
+     - The row runs from 50 MHz, where a 4.2 MHz response with Q 0.70 gives
+       43.0 dB.
+     - pytest, ``tests/test_stopband.py`` (a 4.0 MHz Butterworth reads
+       43.9 dB at 50 MHz, a floor at -38 dB fails, short or garbled records
+       fail); ``stopband`` at five corners; ``make crossings`` at the
+       passive crossings.
+   * - R3-7
+     - The top level held six ideal wire-load capacitors, and it is the top
+       configuration's LVS schematic.
+     - serious
+     - cells/gasket_biquad.spice holds kit devices only. The loads are one
+       instance of benches/wire_loads.inc in each bench, with their values
+       unchanged until the top cell is drawn.
+     - pytest, ``tests/test_stability_wiring.py`` holds the stability bench's
+       loads to the fixture's nets. The top LVS is not built yet.
+   * - R3-8
+     - The Miller-capacitor fault patched the cell file with no build step, so
+       once the buffer was drawn it could no longer be caught.
+     - serious
+     - The fault rebuilds every layout from the cell files (``make layout``),
+       and the buffer configuration has a twin aimed at ``buffer_pm``. The
+       patch says that it hits the output buffer only.
+     - Faults of ``signoff run`` on the biquad and buffer configurations.
+   * - R3-9
+     - A phase-margin row cannot see the vref ring.
+     - serious
+     - Own rows on the refbuf configuration, closed-loop peaking from the
+       buffer's input to vref of at most 1 dB from 1 MHz to 1 GHz and a gain
+       margin of at least 10 dB, with the real gate load. REFBUF_FIX
+     - ``refbuf_peaking``, ``refbuf_gain_margin`` and ``refbuf_pm`` at five
+       corners (``signoff run signoff/refbuf.toml``), ``stopband``.
+   * - R3-10
+     - The top configuration's one row cannot be moved by its wiring, while
+       coupling between routes of different blocks can move the stopband.
+     - serious
+     - The stopband row will also run on the top configuration, with vin and
+       vout at opposite ends of the analog edge. Not built yet.
+     - Not built yet (``signoff/pending``, top).

@@ -2,27 +2,28 @@
 
 gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130 for an optical-link transceiver. It band-limits the received-power and diagnostics path ahead of a monitor ADC. A 4-bit code trims its Butterworth cutoff to 4 MHz within 5 % at every corner. It runs from one supply of 1.1 V to 1.3 V over 0 °C to 70 °C, and because it sits beside a SerDes digital core, supply rejection is its most important figure.
 
-Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. OTA1 and OTA2 sit in parallel on (vin, vo), so each sees only the error between input and output. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage buffers with cascode compensation drive the 1 pF output load and the core's mid-rail reference.
+Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. OTA1 and OTA2 sit in parallel on (vin, vo), so each sees only the error between input and output. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage buffers with cascode compensation drive the 1 pF output load and the core's mid-rail reference, each sized for its own load.
 
 ## Block diagram
 
 ```
  vmid ─(10k, bench)─┬─ Cmid to vss
-                    └─▶ ref buffer ─▶ vref ──────────────┐
+                    └─▶ ref_buffer ─▶ vref ──────────────┐
                                                          ▼
- vin ──(1k, bench)──────────────────────▶ biquad core ─▶ vo ─▶ out buffer ─▶ vout ── 1 pF
+ vin ──(1k, bench)──────────────────────▶ biquad_core ─▶ vo ─▶ miller_buffer ─▶ vout ── 1 pF
                                            ▲ itune
- iref (10 uA), en, tune0..3 ─▶ tuning DAC and bias ─▶ ibref, ibout
+ iref (10 uA), en, tune0..3 ─▶ tune_dac ─▶ ibref, ibout
 ```
 
 | Cell | Ports | Contents |
 |---|---|---|
-| gasket_biquad | vdd vss vin vout vmid iref en tune0 tune1 tune2 tune3 | top level, Cmid, estimated wire loads |
-| biquad_core | vdd vss vin vref vo itune | four ota_ls (OTA1 and OTA2 in parallel), C1 (6 units) and C2 (37 units), the tail diode; drawn in layout/ |
+| gasket_biquad | vdd vss vin vout vmid iref en tune0 tune1 tune2 tune3 | top level and Cmid, kit devices only; the benches add its estimated wire loads (benches/wire_loads.inc) |
+| biquad_core | vdd vss vin vref vo itune | four ota_ls (OTA1 and OTA2 in parallel), C1 (6 units) and C2 (37 units), the tail diode; drawn |
 | ota_ls | vdd vss inp inn out ntail | level-shifter-mirror OTA, current out of `out` = gm (v(inp) − v(inn)) |
 | tail_diode | itune vss | the diode that the sixteen OTA tail units copy |
-| tune_dac | vdd vss iref en tune0 tune1 tune2 tune3 itune ibref ibout | tuning DAC, bias distribution, enable |
-| miller_buffer | vdd vss inp inn out ibias en | two-stage amplifier with cascode compensation, unity gain wired at the top |
+| tune_dac | vdd vss iref en tune0 tune1 tune2 tune3 itune ibref ibout | tuning DAC, bias distribution, enable; drawn |
+| miller_buffer | vdd vss inp inn out ibias en | output buffer, two-stage amplifier with cascode compensation, unity gain wired at the top; drawn |
+| ref_buffer | vdd vss inp inn out ibias en | reference buffer, miller_buffer's topology with its second stage sized for the two vref gates; drawn |
 
 | Pin | Use |
 |---|---|
@@ -34,7 +35,7 @@ Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop
 | en | enable, active high; low stops every bias current (below 1 uA besides iref) |
 | tune0..tune3 | cutoff code, tune0 is the LSB |
 
-The circuits are hand-written SPICE in cells/, the benches plain ngspice decks in benches/. layout/biquad_core.py draws the core with klayout.db and takes every device size from cells/.
+The circuits are hand-written SPICE in cells/, the benches plain ngspice decks in benches/. Each drawn block has one klayout.db script in layout/ (biquad_core.py, tune_dac.py, and buffers.py for both buffers), all on the device primitives of layout/primitives.py, and each script takes every device size from the block's cell file.
 
 The datasheet for integrators is doc/datasheet.md: pins, operating conditions, the disabled state, the results table below, and the main curves.
 
@@ -116,21 +117,21 @@ model/ota_ls.va is a Verilog-A model of ota_ls, compiled by OpenVAF. The `model`
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, then runs every bench once at tt and prints its figures |
-| `make check` | runs pytest on the measurement code, builds the core layout, runs `signoff run signoff/biquad.toml` and `signoff run signoff/core.toml` whole, then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
-| `make layout` | draws the core into build/layout/biquad_core.gds; `make layout-png` redraws doc/biquad_core_layout.png from it |
+| `make` | installs the Python packages, draws every block, compiles the model, then runs every bench of signoff/biquad.toml once at tt on the drawn blocks' extractions and prints its figures |
+| `make check` | runs pytest on the measurement code, draws every block, runs `signoff run` whole on every configuration (biquad, core, dac, buffer, refbuf), then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
+| `make layout` | draws biquad_core, tune_dac, miller_buffer and ref_buffer into build/layout/; `make layout-png` redraws their pictures in doc/ |
 | `make margins CORNER=ss_hot CODE=14` | lists VDS − VDSAT of every transistor of the whole circuit at one corner and code |
 | `make plots` | redraws doc/cutoff_vs_code.png from the tune runs of the last `signoff run signoff/biquad.toml` |
 | `make large-signal` | records gain and THD of 100 mVpp tones at 1, 2, 4 and 8 MHz at tt in doc/large_signal.rst |
 | `make model` | compiles model/ota_ls.va with OpenVAF into build/model/ota_ls.osdi, which the model bench loads |
 | `make model-sweeps` | runs the long sweeps on the fitted model at the five corners (THD against amplitude, tones to 10 MHz, cutoff against code beside the transistors) into doc/model_sweeps.rst; about 15 minutes |
-| `make curves` | redraws the magnitude, supply-rejection and noise plots of doc/ from the last `signoff run signoff/biquad.toml` |
+| `make curves` | redraws the magnitude, supply-rejection, noise and stopband plots of doc/ from the last `signoff run signoff/biquad.toml` |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (benches/crossings.toml) and records them in doc/crossings.rst |
 
-The machine's ngspice 45, OpenVAF, Magic, netgen and the sky130A kit under `$PDK_ROOT` are used as installed. The layout script runs in `$PYTHON_EXE`, which has the klayout module; .ci/run installs the klayout package from PyPI where it is missing. The other Python packages are numpy, scipy, matplotlib and pytest.
+The machine's ngspice 45, OpenVAF, Magic, netgen and the sky130A kit under `$PDK_ROOT` are used as installed. The layout scripts run in `$PYTHON_EXE`, which has the klayout module; .ci/run installs the klayout package from PyPI where it is missing. The other Python packages are numpy, scipy, matplotlib and pytest.
 
 ## Open items
 
 signoff/pending lists every row that is still unmet, with its best figure and reason, and `make pending` prints it.
 
-doc/design_review.rst holds the review of the plan and of the first cut with the run that covers each case, and doc/design_notes.rst each design failure met so far with its cause and fix.
+doc/design_review.rst holds the review of the plan, of the first cut and of the built filter with the run that covers each case, and doc/design_notes.rst each design failure met so far with its cause and fix.
