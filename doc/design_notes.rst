@@ -645,3 +645,41 @@ the drawn centre line, so a serpentine drawn to the cell's length extracts
 short and LVS refuses it. The serpentine primitive draws the centre line w/2
 longer for each bend, and XRF (300 um) and XRS (32 um) extract at their cell
 lengths.
+
+The reference buffer's ring
+---------------------------
+
+As a renamed copy of the output buffer, ref_buffer failed both of its own rows
+at every corner with 88 to 96 degrees of phase margin: 5.0 to 6.0 dB of
+closed-loop peaking from its input to vref, and 6.3 to 7.7 dB of gain margin
+(``refbuf`` bench, schematic). The cause is the one of the output buffer
+above. Above the cascode zero the loop gain stays near 0 dB, and the 100 uA
+second stage and the two vref gates ring as a lightly damped pole pair near
+150 MHz, which the zero hides from the phase margin.
+
+A capacitor on vref alone, or a larger XCC alone, made it worse: 3 pF on vref
+at 100 uA gave 28 degrees of phase margin and 10 dB of peaking, and XCC at
+36 um gave 9.8 dB of peaking. Both lower the pole pair without damping it
+while the loop gain stays near 0 dB. They work together with a small, fast
+second stage at low current: XM6 at 2.4/0.35 um and a 15 uA sink, XCC at
+38 um (2.9 pF, GBW near 7 MHz) and XCL, 5.8 pF from vref to vss. A
+2/0.35 um XM6 at 25 uA first pulled the first-stage output down to 0.20 V at
+sf_cold, which put XM2 in triode and raised vref's impedance by about 24 dB at
+4 MHz. XM6's current density now matches the mirror load's, which holds the
+first-stage output within 17 to 53 mV of the load's gate at every corner.
+
+The margin is sensitive to capacitance on the first-stage output: without XCL,
+30 fF of wiring there takes the gain margin down to 9.8 dB. With XCL the
+extraction holds 26 fF there and the worst gain margin is 15.1 dB (sf_cold).
+On the extracted buffer the peaking is below 0 dB and the gain margin 15.1 to
+18.7 dB at every corner. The ring near 120 MHz is gone from vref (-68.6 dB at
+tt against -40.9 dB before), while vref now carries -33 dB of the input from
+10 to 20 MHz, where its loop gain is low, and vo and vout move by less than
+0.1 dB. The filter's supply current at tt fell from 432 to 359 uA. ref_buffer
+keeps the old first stage with one tail and no degeneration, because its own
+margin does not need them and they would add 12.5 uA and the resistor's noise.
+
+Two traps of the bench: ngspice's ``meas ... at=1G`` fails at the last point
+of the sweep ("out of interval"), so the bench reads the last sample, and a
+vector made with ``let`` is gone once the next analysis starts, so each figure
+is printed in the analysis that computes it.
