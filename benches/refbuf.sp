@@ -19,15 +19,20 @@ Xref vdd 0 vmid ref_inn vref ibias en ref_buffer
 * The devices are repeated from ota_ls, and tests/test_refbuf_bench.py holds them to it.
 * The other gate sits on vx, which C1 holds still above the cutoff. The drains go to a
 * supply of their own, since the mirror inputs that they feed in the core are low impedance.
-* Each tail carries four units at the code-8 current at tt (5.3 uA each).
+* Each tail carries four units at the code-8 current at tt (5.3 uA each), and holds the
+* OTA's tail capacitors, which ground the far side of each vref gate above a few MHz.
 Vpair pair_vdd 0 {vdd}
 Vx vx 0 0.6
 XOTA3_XINA pair_vdd vx tail3 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XOTA3_XINB pair_vdd vref tail3 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 Itail3 tail3 0 21.2u
+XOTA3_XCT1 tail3 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XOTA3_XCT2 tail3 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XOTA4_XINA pair_vdd vref tail4 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XOTA4_XINB pair_vdd vx tail4 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 Itail4 tail4 0 21.2u
+XOTA4_XCT1 tail4 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XOTA4_XCT2 tail4 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * vref wiring, as in benches/wire_loads.inc
 Cwire vref 0 40f

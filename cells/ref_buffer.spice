@@ -5,7 +5,7 @@
 * bias diode and mirrors
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74  $ 10 uA diode, weak-moderate inversion
 XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=35 l=1 nf=5 ad=6.09 as=6.09 pd=43.74 ps=43.74  $ tail 12.5 uA, low VDSsat
-XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32  $ sink 15 uA; a stronger second stage rings against the load, 5.6 dB of peaking at 100 uA
+XM7 out ibias vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=10.15 as=10.15 pd=72.9 ps=72.9  $ sink 22.5 uA; a stronger second stage rings against the load (5.6 dB of peaking at 100 uA), a weaker one loses phase margin hot at fs
 XMCS vcb ibias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 2.5 uA into the cascode bias diode
 
 * input pair
@@ -26,13 +26,13 @@ XRF vcb vcg vss sky130_fd_pr__res_high_po w=0.35 l=300  $ about 0.28 Mohm; res_x
 XCF vcg vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ filter corner near 350 kHz with XRF
 
 * second stage
-XM6 out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96  $ current density that holds first level with x at every corner; shortest L, as each 30 fF on first costs about 4 dB of gain margin
+XM6 out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 nf=3 ad=0.696 as=0.696 pd=5.96 ps=5.96  $ current density that holds first level with x at every corner; shortest L, as each 30 fF on first costs about 4 dB of gain margin
 
 * compensation
-XCC cn out sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ returned to the cascode node; large against the load, which damps the second stage (17 um peaks by 6.5 dB), GBW near 7 MHz
+XCC cn out sky130_fd_pr__cap_mim_m3_1 w=48 l=48  $ returned to the cascode node; large against the load, which damps the second stage (17 um peaks by 6.5 dB), GBW near 5 MHz
 
 * vref damping
-XCL out vss sky130_fd_pr__cap_mim_m3_1 w=76 l=38  $ 5.8 pF lifts the gain margin from 12 to 19 dB and holds vref low in impedance to 1 GHz
+XCL out vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48  $ 4.6 pF holds the gain margin near 14 dB with the wiring on first, and vref low in impedance to 1 GHz
 
 * enable
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter

@@ -662,7 +662,8 @@ at 100 uA gave 28 degrees of phase margin and 10 dB of peaking, and XCC at
 36 um gave 9.8 dB of peaking. Both lower the pole pair without damping it
 while the loop gain stays near 0 dB. They work together with a small, fast
 second stage at low current: XM6 at 2.4/0.35 um and a 15 uA sink, XCC at
-38 um (2.9 pF, GBW near 7 MHz) and XCL, 5.8 pF from vref to vss. A
+38 um (2.9 pF, GBW near 7 MHz) and XCL, 5.8 pF from vref to vss (resized
+below, after the crossings). A
 2/0.35 um XM6 at 25 uA first pulled the first-stage output down to 0.20 V at
 sf_cold, which put XM2 in triode and raised vref's impedance by about 24 dB at
 4 MHz. XM6's current density now matches the mirror load's, which holds the
@@ -683,3 +684,21 @@ Two traps of the bench: ngspice's ``meas ... at=1G`` fails at the last point
 of the sweep ("out of interval"), so the bench reads the last sample, and a
 vector made with ``let`` is gone once the next analysis starts, so each figure
 is printed in the analysis that computes it.
+
+Reference buffer hot at fs
+--------------------------
+
+``make crossings`` found the reference buffer at 36 degrees of phase margin on
+the whole filter at fs, 70 °C and 1.3 V (``pm_ref_buffer``, extracted), and 59
+to 66 degrees at ff hot, while the five sign-off corners gave at least 84
+degrees. Its own bench read 46 degrees and 2.1 dB of peaking there. The 15 uA
+second stage puts the output pole close to the 7 MHz crossover, and hot with
+slow pfets its gm falls further. On the bench at the crossings, with the
+26 fF that the extraction adds on the first-stage output emulated, a larger
+XCC alone (52 um) brought the margin to 68 degrees, and half of XCL to 65
+degrees, each at the cost of gain margin. We kept 22.5 uA in the second stage
+(XM6 3.6/0.35 um at the same current density), XCC at 48 um and XCL at 4.6 pF.
+On the extracted buffer the phase margin is now 67 degrees at fs hot and at
+least 105 degrees at the five corners, the gain margin 14.9 to 18.6 dB and the
+peaking below 0 dB, and the whole filter's ``pm_ref_buffer`` is 66 degrees at
+fs hot. The supply current at tt is 366 uA.

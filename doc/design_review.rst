@@ -243,8 +243,8 @@ they come from the schematic or the extraction.
        second stage to drive two gates.
      - moderate
      - ref_buffer keeps the topology and the first stage, and its second
-       stage sinks 15 uA in place of 100 uA, with a 5.8 pF capacitor on vref.
-       The filter's supply current at tt fell from 432 to 359 uA.
+       stage sinks 22.5 uA in place of 100 uA, with a 4.6 pF capacitor on
+       vref. The filter's supply current at tt fell from 432 to 366 uA.
      - ``supply_current``, ``psrr``, ``noise``; the refbuf configuration.
    * - R3-5
      - Only the core was drawn, so the IP could not be placed as a macro.
@@ -287,8 +287,9 @@ they come from the schematic or the extraction.
      - Own rows on the refbuf configuration, closed-loop peaking from the
        buffer's input to vref of at most 1 dB from 1 MHz to 1 GHz and a gain
        margin of at least 10 dB, with the real gate load. A small second
-       stage at 15 uA with XCC at 2.9 pF and 5.8 pF on vref meets both, and
-       vref no longer rings near 120 MHz (design notes).
+       stage at 22.5 uA with XCC at 4.6 pF and 4.6 pF on vref meets both at
+       the corners and at the crossings, and vref no longer rings near
+       120 MHz (design notes).
      - ``refbuf_peaking``, ``refbuf_gain_margin`` and ``refbuf_pm`` at five
        corners (``signoff run signoff/refbuf.toml``), ``stopband``.
    * - R3-10

@@ -37,6 +37,20 @@ def test_vref_gates_are_the_core_pairs(name, cell_device, gate):
     assert bench[2] == gate
 
 
+@pytest.mark.parametrize("name, cell_device, tail", [
+    ("XOTA3_XCT1", "XCT1", "tail3"),
+    ("XOTA3_XCT2", "XCT2", "tail3"),
+    ("XOTA4_XCT1", "XCT1", "tail4"),
+    ("XOTA4_XCT2", "XCT2", "tail4"),
+])
+def test_tail_capacitors_are_the_otas(name, cell_device, tail):
+    bench = device_line(BENCH, name)
+    cell = device_line("cells/ota_ls.spice", cell_device, "ota_ls")
+    assert sizes(bench, 3) == sizes(cell, 3)
+    assert bench[1:3] == [tail, "0"]
+    assert cell[1:3] == ["ns", "vss"]
+
+
 def test_vref_on_inn_of_ota3_and_inp_of_ota4():
     core = (ROOT / "cells" / "biquad_core.spice").read_text()
     assert re.search(r"^XOTA3 vdd vss vx vref vo itune ota_ls", core, re.M)
