@@ -4,9 +4,9 @@ import sys
 
 import klayout.db as db
 
-from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, LAYERS, PITCH, RISER_W, TRACK_W, Pen, columns,
+from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, LAYERS, PITCH, TRACK_W, Pen, columns,
                         common_centroid_pair, draw_pin, group, mim, mos, nm, place, read_cell, resistors,
-                        ring, stack, units_of)
+                        riser, ring, stack, units_of)
 
 OTA = read_cell("ota_ls")
 CORE = read_cell("biquad_core")
@@ -162,9 +162,7 @@ def ota(layout):
         else:
             y = pen_p.y(pin[3])
             draw_pin(pen_p, pin, x)
-        ty = track_y[net]
-        pen_n.rect("met3", x - RISER_W // 2, min(y, ty) - 200, x + RISER_W // 2, max(y, ty) + 200)
-        pen_n.square("via2", x, ty, 200)
+        riser(pen_n, x, y, track_y[net])
     ports = {net: (port_x, track_y[net]) for net in PORTS}
     return cell, ports, outer
 
@@ -200,9 +198,7 @@ def tails(layout):
         if pin[4] == "bar":
             x = pin[1] + 200 if pin[0] == "itune" else (pin[1] + pin[2]) // 2
             draw_pin(pen, pin, x)
-            ty = buses[pin[0]][2]
-            pen.rect("met3", x - RISER_W // 2, min(pin[3], ty) - 200, x + RISER_W // 2, max(pin[3], ty) + 200)
-            pen.square("via2", x, ty, 200)
+            riser(pen, x, pin[3], buses[pin[0]][2])
     fw = units[1][0]["fw"]
     box = (-2000, -fw - 2500, right + 2000, 2500)
     ring(pen, *box, "p")

@@ -4,8 +4,8 @@ import sys
 
 import klayout.db as db
 
-from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, PITCH, RISER_W, ROOT, Pen, columns, common_centroid_pair,
-                        draw_pin, group, interleaved_pair, mim, mos, nm, read_cell, ring, serpentine, stack, units_of)
+from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, PITCH, ROOT, Pen, columns, common_centroid_pair, draw_pin,
+                        group, interleaved_pair, mim, mos, nm, read_cell, ring, riser, serpentine, stack, units_of)
 
 CAP_GAP = 3000
 SPREADS = 10
@@ -228,9 +228,7 @@ def buffer(layout, name):
         else:
             y = pen_p.y(pin[3])
             draw_pin(pen_p, pin, x)
-        ty = track_y[net]
-        pen.rect("met3", x - RISER_W // 2, min(y, ty) - 200, x + RISER_W // 2, max(y, ty) + 200)
-        pen.square("via2", x, ty, 200)
+        riser(pen, x, y, track_y[net])
 
     # supply straps: vss across the outer ring, vdd up the left side of the well ring
     labels = cell.shapes(layout.layer(*LABEL_LAYERS["met3"]))

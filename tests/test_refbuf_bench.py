@@ -5,19 +5,9 @@ import re
 import pytest
 
 from conftest import ROOT
+from test_core_bench import device_line
 
 BENCH = "benches/refbuf.sp"
-
-
-def device_line(path, name, subckt=None):
-    text = (ROOT / path).read_text()
-    if subckt:
-        text = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", text, re.M | re.S).group(0)
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0].lower() == name.lower():
-            return words
-    raise AssertionError(f"{path}: no device {name}")
 
 
 def sizes(words, model_index):
