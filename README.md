@@ -41,7 +41,7 @@ The datasheet for integrators is doc/datasheet.md: pins, operating conditions, t
 
 ## Results
 
-The table below is written by doc/results.py from the table.md that each signoff run leaves, and the datasheet holds the same table; the line above it names the run. "Extracted core" means that the core is the Magic extraction of its layout (capacitance only) while the tuning DAC, the buffers and the top level are schematics with junction areas and estimated wire loads; signoff's own status says "on the schematic" for these rows because those blocks have no layout. "Schematic" rows simulate no part of the layout, and "model against extracted" is the model filter against the transistor filter with the extracted core. The worst value over the corners that a row is judged at is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
+The table below is written by doc/results.py from the table.md that each signoff run leaves, and the datasheet holds the same table; the line above it names the run. "Extracted" means that every block the bench holds is the Magic extraction of its layout (capacitance only): the core, the tuning DAC and both buffers are drawn, while the top level is a schematic with Cmid and estimated wire loads (benches/wire_loads.inc) until the top cell is drawn. A row that names blocks says which are extracted and which are schematics, and "model against extracted" is the model filter against the transistor filter. The worst value over the corners that a row is judged at is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
 
 <!-- results begin: written by doc/results.py -->
 Run: signoff run signoff/biquad.toml and signoff run signoff/core.toml of commit bd10f14, made by .ci/run on a clean clone with an empty HOME on 2026-12-25 (9.5 minutes on eight cores)

@@ -53,7 +53,7 @@ The integrator gm and so the cutoff rise by about 7 % a code. An integrator pick
 
 ## Results
 
-Every row of the specification and every row of the project's own is listed with its limit, its worst figure over the corners it is judged at, that corner, and what simulated it. "Extracted" means the core's Magic extraction (capacitance only) with the DAC, the buffers and the top level as schematics with junction areas and estimated wire loads. "Schematic" rows hold no part of the layout. "Model against extracted" is the Verilog-A model filter against the extracted transistors. Mismatch rows run 10 fixed-seed samples. Stretch rows gate nothing. A row still unmet is shown as missed with its reason from signoff/pending.
+Every row of the specification and every row of the project's own is listed with its limit, its worst figure over the corners it is judged at, that corner, and what simulated it. "Extracted" means the Magic extraction (capacitance only) of every block the bench holds: the core, the tuning DAC and both buffers, with the top level as a schematic with Cmid and estimated wire loads. A row that names blocks says which are extracted and which are schematics. "Model against extracted" is the Verilog-A model filter against the extracted transistors. Mismatch rows run 10 fixed-seed samples. Stretch rows gate nothing. A row still unmet is shown as missed with its reason from signoff/pending.
 
 <!-- results begin: written by doc/results.py -->
 Run: signoff run signoff/biquad.toml and signoff run signoff/core.toml of commit bd10f14, made by .ci/run on a clean clone with an empty HOME on 2026-12-25 (9.5 minutes on eight cores)
