@@ -1,5 +1,6 @@
 # gasket-biquad
 
+SHELL := /bin/bash
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/biquad.toml
@@ -20,8 +21,17 @@ build/.setup: requirements.txt
 	mkdir -p build && touch $@
 
 # every bench once at one corner, as figures, on the drawn blocks' extractions
+# signoff sim exits 1 on a missed row too, so a row on signoff/pending does not stop this
+# target; a bench that printed no figures, or any other exit status, does.
 results: setup layout model
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/results
+	@mkdir -p build
+	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/results \
+	  | tee build/results.txt; status=$${PIPESTATUS[0]}; \
+	for bench in $(BENCHES); do \
+	  grep -Eq "^$$bench $(CORNER): [a-z_0-9]+=" build/results.txt \
+	    || { echo "results: $$bench printed no figures at $(CORNER)" >&2; exit 1; }; \
+	done; \
+	[ $$status -le 1 ] || { echo "results: signoff sim exited with status $$status" >&2; exit $$status; }
 
 test: setup model
 	$(PYTHON) -m pytest -q tests

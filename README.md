@@ -117,7 +117,7 @@ model/ota_ls.va is a Verilog-A model of ota_ls, compiled by OpenVAF. The `model`
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, draws every block, compiles the model, then runs every bench of signoff/biquad.toml once at tt on the drawn blocks' extractions and prints its figures |
+| `make` | installs the Python packages, draws every block, compiles the model, then runs every bench of signoff/biquad.toml once at tt on the drawn blocks' extractions and prints its figures (build/results.txt); it fails when a bench prints no figures, and a missed row is printed as such without stopping it |
 | `make check` | runs pytest on the measurement code, draws every block, runs `signoff run` whole on every configuration (biquad, core, dac, buffer, refbuf), then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
 | `make layout` | draws biquad_core, tune_dac, miller_buffer and ref_buffer into build/layout/; `make layout-png` redraws their pictures in doc/ |
 | `make margins CORNER=ss_hot CODE=14` | lists VDS − VDSAT of every transistor of the whole circuit at one corner and code |
