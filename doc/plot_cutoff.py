@@ -54,7 +54,7 @@ def main(argv=None):
     axes.axhspan(3.8, 4.2, color="0.85", label="4 MHz +-5 %")
     axes.set_xlabel("tuning code")
     axes.set_ylabel("cutoff (MHz)")
-    axes.set_title("Cutoff against code, extracted core")
+    axes.set_title("Cutoff against code, extracted")
     axes.set_xticks(range(0, CODES, 3))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)

@@ -47,9 +47,9 @@ With en low the tuning DAC stops every bias current: the OTA tails are held at v
 
 The integrator gm and so the cutoff rise by about 7 % a code. An integrator picks the code whose cutoff lies nearest 4 MHz at its own corner, for example by a one-time trim against a test tone. In the run below the search chose code 6 at tt, 11 at ss_hot, 2 at ff_cold, 6 at sf_cold and 5 at fs_cold.
 
-![Cutoff against tuning code at five corners, extracted core](cutoff_vs_code.png)
+![Cutoff against tuning code at five corners, extracted](cutoff_vs_code.png)
 
-![Magnitude at the best code at tt against an ideal 4 MHz Butterworth, extracted core](magnitude_tt.png)
+![Magnitude at the best code at tt against an ideal 4 MHz Butterworth, extracted](magnitude_tt.png)
 
 ## Results
 
@@ -105,9 +105,13 @@ Run: signoff run signoff/biquad.toml and signoff run signoff/core.toml of commit
 | core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.11908 dB | ff_cold | extracted core | met |
 <!-- results end -->
 
-![Supply rejection against frequency at five corners, extracted core](psrr_vs_frequency.png)
+![Supply rejection against frequency at five corners, extracted](psrr_vs_frequency.png)
 
-![Output noise density at five corners, extracted core](noise_density.png)
+![Output noise density at five corners, extracted](noise_density.png)
+
+Above the cutoff the response keeps at least 40 dB of attenuation up to 1 GHz (row stopband), so the monitor ADC that samples vout sees little to alias. The least attenuation lies at 50 MHz at every corner.
+
+![Stopband at the best code at five corners, extracted](stopband_vs_frequency.png)
 
 ## Linearity
 
@@ -121,6 +125,21 @@ model/ota_ls.va is a Verilog-A model of ota_ls for OpenVAF (`make model` builds 
 
 ## Layout
 
-The core measures 478 × 266 um, 127,096 um² (biquad_core.area_um2, `signoff run signoff/core.toml`). It is clean in Magic DRC and matches its schematic in netgen LVS. The four OTAs form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring. The sixteen tail units and their diode form one common-centroid strip, and C1 and C2 share one array of unit capacitors with a ring of dummies.
+Every analog block is drawn and signed off alone on its extraction: the core, the tuning DAC and both buffers. The top cell that places them as one macro is not drawn yet, so no GDS, LEF or Verilog view of the whole IP ships with this release.
+
+| Block | Area | Configuration | Drawn as |
+|---|---|---|---|
+| biquad_core | AREA_CORE um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
+| tune_dac | AREA_DAC um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
+| miller_buffer | AREA_OUT um² | signoff/buffer.toml | common-centroid input pair, interdigitated mirror load, the filter resistor as a serpentine, MIM capacitors, a guard ring |
+| ref_buffer | AREA_REF um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file |
+
+Each layout is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS (RUN_NAME).
 
 ![Core layout](biquad_core_layout.png)
+
+![Tuning DAC layout](tune_dac_layout.png)
+
+![Output buffer layout](miller_buffer_layout.png)
+
+![Reference buffer layout](ref_buffer_layout.png)
