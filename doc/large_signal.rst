@@ -1,9 +1,9 @@
 Large-signal response near the cutoff
 =====================================
 
-Tones of 100 mVpp at the input of the whole filter (schematic of every block,
-estimated wire loads, or the extracted core where signoff/biquad.toml gives its
-layout), at tt and the code that the search picks. The gain is the output's
+Tones of 100 mVpp at the input of the whole filter (the extraction of every block
+that signoff/biquad.toml gives a layout, the top level's estimated wire loads),
+at tt and the code that the search picks. The gain is the output's
 fundamental against the input's. THD counts harmonics 2 to 5 that lie below
 the record's Nyquist frequency.
 
