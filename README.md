@@ -101,15 +101,24 @@ The search picks code 6 at tt, 11 at ss_hot, 2 at ff_cold, 6 at sf_cold and 5 at
 
 The plot shows the cutoff against code at each corner, from the same run's tune benches (extracted core). `make plots` redraws it.
 
-The core layout measures 478 × 266 um, 127,096 um² (`biquad_core.area_um2` of `signoff run signoff/core.toml`). The array of 43 capacitor units of 16.8 um with its ring of dummies takes 29 % of it and the four OTAs 41 %. It is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS. The four OTAs form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs.
+Every analog block is drawn by its own script and signed off alone on its extraction, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS. The areas are the `CELL.area_um2` figures of the run named above the table. The top cell that places the blocks as one macro is not drawn yet, and stands on signoff/pending.
+
+| Block | Area | Configuration | Picture |
+|---|---|---|---|
+| biquad_core | AREA_CORE um² | signoff/core.toml | doc/biquad_core_layout.png |
+| tune_dac | AREA_DAC um² | signoff/dac.toml | doc/tune_dac_layout.png |
+| miller_buffer | AREA_OUT um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
+| ref_buffer | AREA_REF um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |
+
+The four OTAs of the core form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring with its bypass and tail capacitors beside it. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs, and C1 and C2 share one array of 16.8 um units in a ring of dummies. The DAC's 28 unit sources sit in one common-centroid array, and both buffers have common-centroid pairs and interdigitated mirror loads.
 
 ![Core layout](doc/biquad_core_layout.png)
 
-Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6.5 dB at 4 MHz instead of −3 dB, with −25 dBc of THD, and with −22 dBc of THD at 2 MHz (doc/large_signal.rst, `make large-signal`, extracted core). OTA4 keeps one tail, for the reasons in the design notes. The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`, extracted core). Every row holds there but pair_vgs (0.41 to 0.50 V), which is open on signoff/pending, and the plan's own OTA stretch targets.
+Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6.6 dB at 4 MHz instead of −3 dB, with −25.7 dBc of THD, and with −22.9 dBc of THD at 2 MHz (doc/large_signal.rst, `make large-signal`, extracted blocks). OTA4 keeps one tail, for the reasons in the design notes. The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`, extracted blocks), with the stopband among the benches. Every row holds there but pair_vgs (0.41 to 0.50 V), which is open on signoff/pending, and the plan's own OTA stretch targets, among them the OTA's systematic output current (52 nA against 50 nA at ff, 70 °C). The reference buffer's phase margin at fs, 70 °C and 1.3 V was found there and mended (design notes).
 
 ## Model
 
-model/ota_ls.va is a Verilog-A model of ota_ls, compiled by OpenVAF. The `model` bench (benches/model.py) fits it at each corner: the large-signal and common-mode terms, output conductance, capacitances and noise from ota_ls alone, and gm with its dynamics (a mirror doublet and one pole) from the OTAs in place in the extracted core. It then runs the model filter, in which the four OTAs are the model and the DAC, the tail diode and both buffers stay on transistors, against the transistor filter at codes 0, 8 and 15 (row model_agreement). The model runs the sweeps that are too long for CI (`make model-sweeps`, doc/model_sweeps.rst). Its THD at 100 kHz, at 100 and 200 mVpp, lies within 2.1 dB of the transistors' at every corner; near the passband edge it reads up to 6.5 dB optimistic, as that document records.
+model/ota_ls.va is a Verilog-A model of ota_ls, compiled by OpenVAF. The `model` bench (benches/model.py) fits it at each corner: the large-signal and common-mode terms, output conductance, capacitances and noise from ota_ls alone, and gm with its dynamics (a mirror doublet and one pole) from the OTAs in place in the extracted core. It then runs the model filter, in which the four OTAs are the model and the DAC, the tail diode and both buffers stay on transistors, against the transistor filter at codes 0, 8 and 15 (row model_agreement). The model runs the sweeps that are too long for CI (`make model-sweeps`, doc/model_sweeps.rst). The record there was made before the OTA's tail capacitors and the drawn buffers and has not been made again: it found the model's THD at 100 kHz, at 100 and 200 mVpp, within 2.1 dB of the transistors' at every corner, and up to 6.5 dB optimistic near the passband edge.
 
 ## Use
 
