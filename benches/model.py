@@ -99,17 +99,19 @@ def is_mim(name, rest):
 
 
 def inner_node(netlist):
-    """The core's inner node: vx by name, or, where the extraction left it unnamed, the one net
-    other than vo whose MIM units all go to vss (C1's array)."""
+    """The core's inner node: vx by name, or, where the extraction left it unnamed, the net other
+    than vo with the most MIM units to vss (C1's array; each OTA's tail node holds fewer)."""
     ports, lines = core_body(netlist)
-    nets = set()
+    units = {}
     for line in lines:
         found = CAPACITOR.match(line)
         if found and is_mim(found.group("name"), found.group("rest")) and found.group("b") == "vss":
-            nets.add(found.group("a"))
-    if "vx" in nets:
+            units[found.group("a")] = units.get(found.group("a"), 0) + 1
+    if "vx" in units:
         return "vx"
-    candidates = sorted(nets - set(ports))
+    counts = {net: count for net, count in units.items() if net not in ports}
+    most = max(counts.values(), default=0)
+    candidates = sorted(net for net, count in counts.items() if count == most)
     if len(candidates) != 1:
         raise BenchError(f"{netlist}: cannot tell the inner node of biquad_core among {candidates}")
     return candidates[0]

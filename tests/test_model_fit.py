@@ -236,6 +236,23 @@ def test_failed_simulation_exits_non_zero(tmp_path):
 
 def test_unnamed_inner_node_is_found_by_its_capacitors(tmp_path):
     assert model_bench.inner_node(CASES / "model_core_unnamed.spice") == "net_7"
+
+
+def test_inner_node_is_told_from_the_tail_nodes_by_its_unit_count(tmp_path):
+    assert model_bench.inner_node(CASES / "model_core_tails.spice") == "net_7"
+    text = (CASES / "model_core_tails.spice").read_text()
+    lines = text.splitlines()
+    reordered = tmp_path / "reordered.spice"
+    reordered.write_text("\n".join(lines[:2] + lines[4:9] + lines[2:4] + lines[9:]) + "\n")
+    assert model_bench.inner_node(reordered) == "net_7"
+
+
+def test_a_tie_between_candidate_nodes_fails(tmp_path):
+    tie = tmp_path / "tie.spice"
+    lines = (CASES / "model_core_tails.spice").read_text().splitlines()
+    tie.write_text("\n".join(line for line in lines if not line.startswith("X4 ")) + "\n")
+    with pytest.raises(model_bench.BenchError, match="cannot tell the inner node"):
+        model_bench.inner_node(tie)
     lines = model_bench.core_capacitors(CASES / "model_core_unnamed.spice")
     assert sorted((name, a) for name, a, *_ in lines if name.startswith("X")) == [("X0", "vx"), ("X1", "vx"), ("X2", "vo")]
     probe = model_bench.core_probe(tmp_path, CASES / "model_core_unnamed.spice").read_text()
