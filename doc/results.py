@@ -71,6 +71,7 @@ def held_cells(text, cells):
 def bench_sources(config):
     """What each plain deck simulates: extractions where it holds drawn blocks, schematics elsewhere."""
     cells = {cell for part in load(config) for cell in part.get("library", {}).get("cells", [])}
+    cells |= {cell["name"] for part in load(config) for cell in part.get("cell", [])}
     drawn = drawn_cells(config)
     sources = {}
     for part in load(config):

@@ -82,3 +82,7 @@ name = "tune"
 deck = "benches/tune.sp"
 ''')
     assert results.bench_sources(config)["tune"] == "extracted biquad_core, schematic miller_buffer, ref_buffer, tune_dac"
+
+
+def test_cells_named_only_in_cell_entries_count():
+    assert results.bench_sources(ROOT / "signoff" / "core.toml")["core"] == "extracted"

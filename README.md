@@ -44,71 +44,77 @@ The datasheet for integrators is doc/datasheet.md: pins, operating conditions, t
 The table below is written by doc/results.py from the table.md that each signoff run leaves, and the datasheet holds the same table; the line above it names the run. "Extracted" means that every block the bench holds is the Magic extraction of its layout (capacitance only): the core, the tuning DAC and both buffers are drawn, while the top level is a schematic with Cmid and estimated wire loads (benches/wire_loads.inc) until the top cell is drawn. A row that names blocks says which are extracted and which are schematics, and "model against extracted" is the model filter against the transistor filter. The worst value over the corners that a row is judged at is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
 
 <!-- results begin: written by doc/results.py -->
-Run: signoff run signoff/biquad.toml and signoff run signoff/core.toml of commit bd10f14, made by .ci/run on a clean clone with an empty HOME on 2026-12-25 (9.5 minutes on eight cores)
+Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit a8fc9a5, made by .ci/run on a clean clone with an empty HOME on 2026-12-25 (45 minutes on eight cores). Every block that a bench holds is extracted unless the row says otherwise. That run's biquad verdict was SIGNOFF FAIL on one planted fault alone (ota_tail_open: the model bench could not name the core's inner node in the faulted extraction); the bench was mended after it, and core, dac, buffer and refbuf ended SIGNOFF PASS
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 37.266 dB | tt | extracted core | met |
-| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 33.241 dB | ff_cold | extracted core | met |
-| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 3.9072 MHz | fs_cold | extracted core | met |
-| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.5203 % | ff_cold | extracted core | met |
-| dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.015826 dB | ss_hot | extracted core | met |
-| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.046876 dB | ff_cold | extracted core | met |
-| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 50.612 dB | ss_hot | extracted core | met |
-| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 40.199 dB | ss_hot | extracted core | met (stretch) |
-| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -56.954 dBc | fs_cold | extracted core | met |
-| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -47.832 dBc | fs_cold vpp=0.2 | extracted core | met (stretch) |
-| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 95.284 uV | ss_hot | extracted core | met |
-| pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 84.865 deg | ff_cold | extracted core | met |
-| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 78.131 deg | ff_cold | extracted core | met |
-| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.826 us | ss_hot | extracted core | met |
-| supply_current: Supply current at the best code | at most 600 uA | 432.12 uA | tt | extracted core | met |
-| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 2.233 % | fs_cold | model against extracted | met |
-| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 3.936 MHz | tt sample 3 | extracted core | met |
-| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.019043 dB | tt sample 1 | extracted core | met |
-| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.19387 dB | tt sample 10 | extracted core | met |
-| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 50.81 dB | tt sample 1 | extracted core | met |
-| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -62.175 dBc | tt sample 10 | extracted core | met |
-| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.4701 % | tt sample 9 | extracted core | met |
-| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.7244 | ss_hot | extracted core | met |
-| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.25577 dB | ff_cold sample 10 | extracted core | met |
-| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -51.677 dBc | fs_cold sample 10 | extracted core | met |
-| pair_vgs: Input pair VGS at the 0.6 V common mode, code 8, fs_cold | at most 0.4 V | 0.50623 V | fs_cold | schematic | missed; pending: 0.506 V at fs_cold against 0.40 V; a shorter pair gains nothing, a doubled pair 25 mV and a fifth less tail current 10 mV (three attempts in the design notes); THD at fs_cold with mismatch is met |
-| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 50.612 dB | ss_hot | extracted core | met (stretch) |
-| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 13.063 mV | tt, 3sigma of 10 samples | extracted core | missed (stretch); pending: output_offset 13.1 mV at 3 sigma over ten samples at tt (stretch, at most 10; 12.4 mV before the nfet mirror trim, whose redrawn core meets the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
-| powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01589 uA | fs_cold | extracted core | met |
-| powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.89634 uA | fs_cold temp=70 vdd=1.3 | extracted core | met |
-| powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.25626 uA | ff_cold temp=70 | extracted core | met |
-| supply_code15: Supply current at code 15, the highest | at most 600 uA | 507.57 uA | tt | extracted core | met (stretch) |
-| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 50.837 dB | ss_hot | schematic | met |
-| ota_supply: OTA input-referred supply sensitivity at 100 kHz, code 8 | at most 2.5 mV/V | 0.28495 mV/V | ff_cold | schematic | met |
-| ota_gain: OTA DC gain, gm times output resistance, code 8 | at least 52 dB | 47.4 dB | ss_hot | schematic | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.95 deg at ss_hot (8), ota_gm_code15 208 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.84 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
-| ota_phase_lag: Phase lag of the OTA transconductance at 4 MHz, code 8 | at most 8 deg | 9.9565 deg | ss_hot | schematic | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.95 deg at ss_hot (8), ota_gm_code15 208 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.84 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
-| ota_gm_code0: OTA gm at code 0, low enough to reach the lowest cutoff | at most 164 uS | 129.76 uS | ff_cold | schematic | met (stretch) |
-| ota_gm_code15: OTA gm at code 15, high enough to reach the highest cutoff | at least 303 uS | 208.55 uS | ss_hot | schematic | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.95 deg at ss_hot (8), ota_gm_code15 208 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.84 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
-| ota_gm_ratio: OTA gm at code 15 over code 0, the tuning range | at least 2 | 1.8352 | sf_cold | schematic | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.95 deg at ss_hot (8), ota_gm_code15 208 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.84 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
-| ota_offset: OTA output offset current with no mismatch, code 8 | at least -50, at most 50 nA | 47.571 nA | ff_cold | schematic | met (stretch) |
-| ota_offset_mismatch: Sigma of one OTA's input-referred offset, with mismatch, code 8 | at most 0.45 mV | 0.89987 mV | tt, sigma of 10 samples | schematic | missed; pending: 0.90 mV sigma of one OTA's input offset at tt with the fixed seeds (2.06 mV over 100 samples) against 0.45 mV; five attempts in the design notes (attempts on the OTA's random offset) reach 0.51 mV at best, with every device at four times its area and 19.5 to 22 degrees of lag at 4 MHz; the pfet mirrors carry 62 % of the variance and their poles set the lag |
-| ota_alone_vs_core: gm of ota_ls alone against the OTAs in the drawn core, code 8 | at most 2 % | 0.631 % | fs_cold | schematic against extracted | met |
-| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.11908 dB | ff_cold | extracted core | met |
+| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 40.245 dB | tt | extracted | met |
+| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 35.258 dB | ff_cold | extracted | met |
+| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.0847 MHz | ff_cold | extracted | met |
+| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.4088 % | ff_cold | extracted | met |
+| dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.014851 dB | ss_hot | extracted | met |
+| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.044223 dB | ff_cold | extracted | met |
+| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 49.112 dB | ss_hot | extracted | met |
+| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 40.891 dB | ss_hot | extracted | met (stretch) |
+| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -56.457 dBc | fs_cold | extracted | met |
+| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.093 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
+| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 144.86 uV | ss_hot | extracted | met |
+| pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 104.86 deg | fs_cold | extracted | met |
+| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 63.536 deg | ff_cold | extracted | met |
+| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.893 us | ss_hot | extracted | met |
+| supply_current: Supply current at the best code | at most 600 uA | 366.46 uA | tt | extracted | met |
+| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 1.954 % | fs_cold | model against extracted | met |
+| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 4.0926 MHz | tt sample 1 | extracted | met |
+| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.03638 dB | tt sample 5 | extracted | met |
+| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.016175 dB | tt sample 5 | extracted | met |
+| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 47.751 dB | tt sample 3 | extracted | met |
+| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -56.984 dBc | tt sample 3 | extracted | met |
+| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 43.136 dB | ff_cold | extracted | met |
+| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.8813 % | tt sample 5 | extracted | met |
+| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.72098 | ss_hot | extracted | met |
+| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.05264 dB | ff_cold sample 6 | extracted | met |
+| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -46.939 dBc | fs_cold sample 3 | extracted | met |
+| pair_vgs: Input pair VGS at the 0.6 V common mode, code 8, fs_cold | at most 0.4 V | 0.50557 V | fs_cold | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 0.506 V at fs_cold against 0.40 V; a shorter pair gains nothing, a doubled pair 25 mV and a fifth less tail current 10 mV (three attempts in the design notes); THD at fs_cold with mismatch is met |
+| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 49.112 dB | ss_hot | extracted | met (stretch) |
+| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.92 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.9 mV at 3 sigma over ten samples at tt (stretch, at most 10; 13.1 mV before the tail capacitors and the redrawn buffers, which meet the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
+| powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01608 uA | fs_cold | extracted | met |
+| powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.8991 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
+| powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.25663 uA | ff_cold temp=70 | extracted | met |
+| supply_code15: Supply current at code 15, the highest | at most 600 uA | 441.91 uA | tt | extracted | met (stretch) |
+| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 48.718 dB | ss_hot | extracted | met |
+| ota_supply: OTA input-referred supply sensitivity at 100 kHz, code 8 | at most 2.5 mV/V | 0.29448 mV/V | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met |
+| ota_gain: OTA DC gain, gm times output resistance, code 8 | at least 52 dB | 47.35 dB | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
+| ota_phase_lag: Phase lag of the OTA transconductance at 4 MHz, code 8 | at most 8 deg | 9.9236 deg | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
+| ota_gm_code0: OTA gm at code 0, low enough to reach the lowest cutoff | at most 164 uS | 128.96 uS | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met (stretch) |
+| ota_gm_code15: OTA gm at code 15, high enough to reach the highest cutoff | at least 303 uS | 210.57 uS | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
+| ota_gm_ratio: OTA gm at code 15 over code 0, the tuning range | at least 2 | 1.8491 | sf_cold | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
+| ota_offset: OTA output offset current with no mismatch, code 8 | at least -50, at most 50 nA | 48.802 nA | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met (stretch) |
+| ota_offset_mismatch: Sigma of one OTA's input-referred offset, with mismatch, code 8 | at most 0.45 mV | 1.3277 mV | tt, sigma of 10 samples | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 1.33 mV sigma of one OTA's input offset at tt with the fixed seeds (0.90 mV before the tail capacitors moved the device order; 2.06 mV over 100 samples) against 0.45 mV; five attempts in the design notes (attempts on the OTA's random offset) reach 0.51 mV at best, with every device at four times its area and 19.5 to 22 degrees of lag at 4 MHz; the pfet mirrors carry 62 % of the variance and their poles set the lag |
+| ota_alone_vs_core: gm of ota_ls alone against the OTAs in the drawn core, code 8 | at most 2 % | 0.629 % | fs_cold | schematic against extracted | met |
+| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.10647 dB | ff_cold | extracted | met |
+| dac_step: Largest step of itune between adjacent codes, extracted DAC into the tail diode | at most 8 % | 7.7741 % | sf_cold | extracted | met |
+| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 63.08 deg | ff_cold | extracted | met |
+| refbuf_pm: Phase margin of the extracted reference buffer with the vref gates of OTA3 and OTA4 and its vref wiring | at least 55 deg | 104.74 deg | fs_cold | extracted | met |
+| refbuf_peaking: Closed-loop peaking from the buffer's input to vref, 1 MHz to 1 GHz, with the vref gates of OTA3 and OTA4 and its vref wiring | at most 1 dB | -0.14533 dB | sf_cold | extracted | met |
+| refbuf_gain_margin: Gain margin of the reference buffer's loop with the vref gates of OTA3 and OTA4 and its vref wiring | at least 10 dB | 14.919 dB | sf_cold | extracted | met |
 <!-- results end -->
 
-The rows that the specification marks as extracted (cutoff, DC gain, peaking, supply rejection at 100 kHz, noise) run on the extracted core, as every bench that holds the core does. ota_offset_mismatch reads 0.90 mV with the fixed seeds of this run and 2.06 mV over 100 samples, so σ is near 2 mV. The `ota` bench also prints the plan's own stretch targets for one OTA at code 8: gain 47.4 to 50.4 dB against 52 dB and phase lag at 4 MHz 8.6 to 10.0° against 8°, both missed, and a systematic output current of 20.5 to 47.6 nA against 50 nA, met since the nfet mirror's output units were trimmed to 2.465 um.
+The rows that the specification marks as extracted (cutoff, DC gain, peaking, supply rejection at 100 kHz, noise) run on the extracted blocks, as every bench that holds a drawn block does. ota_offset_mismatch reads 1.33 mV with the fixed seeds of this run and 2.06 mV over 100 samples, so σ is near 2 mV. The `ota` bench also prints the plan's own stretch targets for one OTA at code 8, of which the gain, the phase lag at 4 MHz, gm at code 15 and the gm ratio are missed (signoff/pending).
 
-The search picks code 6 at tt, 11 at ss_hot, 2 at ff_cold, 6 at sf_cold and 5 at fs_cold, so four codes are spare at the slow end and two at the fast end. The supply current at code 15 at tt is 508 uA.
+The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at fs_cold, so four codes are spare at the slow end and three at the fast end. The supply current at tt is 366 uA at the best code (432 uA before ref_buffer had its own second stage) and 442 uA at code 15. The stopband keeps at least 43.1 dB from 50 MHz to 1 GHz (ff_cold), and the output noise rose from 95 to 145 uV at ss_hot with the output buffer's degeneration (design notes).
 
 ![Cutoff against tuning code](doc/cutoff_vs_code.png)
 
-The plot shows the cutoff against code at each corner, from the same run's tune benches (extracted core). `make plots` redraws it.
+The plot shows the cutoff against code at each corner, from the same run's tune benches (extracted blocks). `make plots` redraws it.
 
 Every analog block is drawn by its own script and signed off alone on its extraction, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS. The areas are the `CELL.area_um2` figures of the run named above the table. The top cell that places the blocks as one macro is not drawn yet, and stands on signoff/pending.
 
 | Block | Area | Configuration | Picture |
 |---|---|---|---|
-| biquad_core | AREA_CORE um² | signoff/core.toml | doc/biquad_core_layout.png |
-| tune_dac | AREA_DAC um² | signoff/dac.toml | doc/tune_dac_layout.png |
-| miller_buffer | AREA_OUT um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
-| ref_buffer | AREA_REF um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |
+| biquad_core | 147,306 um² | signoff/core.toml | doc/biquad_core_layout.png |
+| tune_dac | 14,792 um² | signoff/dac.toml | doc/tune_dac_layout.png |
+| miller_buffer | 9,626 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
+| ref_buffer | 16,461 um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |
 
 The four OTAs of the core form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring with its bypass and tail capacitors beside it. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs, and C1 and C2 share one array of 16.8 um units in a ring of dummies. The DAC's 28 unit sources sit in one common-centroid array, and both buffers have common-centroid pairs and interdigitated mirror loads.
 

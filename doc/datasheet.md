@@ -45,7 +45,7 @@ With en low the tuning DAC stops every bias current: the OTA tails are held at v
 
 ## Tuning
 
-The integrator gm and so the cutoff rise by about 7 % a code. An integrator picks the code whose cutoff lies nearest 4 MHz at its own corner, for example by a one-time trim against a test tone. In the run below the search chose code 6 at tt, 11 at ss_hot, 2 at ff_cold, 6 at sf_cold and 5 at fs_cold.
+The integrator gm and so the cutoff rise by about 7 % a code. An integrator picks the code whose cutoff lies nearest 4 MHz at its own corner, for example by a one-time trim against a test tone. In the run below the search chose code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at fs_cold.
 
 ![Cutoff against tuning code at five corners, extracted](cutoff_vs_code.png)
 
@@ -56,53 +56,59 @@ The integrator gm and so the cutoff rise by about 7 % a code. An integrator pick
 Every row of the specification and every row of the project's own is listed with its limit, its worst figure over the corners it is judged at, that corner, and what simulated it. "Extracted" means the Magic extraction (capacitance only) of every block the bench holds: the core, the tuning DAC and both buffers, with the top level as a schematic with Cmid and estimated wire loads. A row that names blocks says which are extracted and which are schematics. "Model against extracted" is the Verilog-A model filter against the extracted transistors. Mismatch rows run 10 fixed-seed samples. Stretch rows gate nothing. A row still unmet is shown as missed with its reason from signoff/pending.
 
 <!-- results begin: written by doc/results.py -->
-Run: signoff run signoff/biquad.toml and signoff run signoff/core.toml of commit bd10f14, made by .ci/run on a clean clone with an empty HOME on 2026-12-25 (9.5 minutes on eight cores)
+Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit a8fc9a5, made by .ci/run on a clean clone with an empty HOME on 2026-12-25 (45 minutes on eight cores). Every block that a bench holds is extracted unless the row says otherwise. That run's biquad verdict was SIGNOFF FAIL on one planted fault alone (ota_tail_open: the model bench could not name the core's inner node in the faulted extraction); the bench was mended after it, and core, dac, buffer and refbuf ended SIGNOFF PASS
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 37.266 dB | tt | extracted core | met |
-| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 33.241 dB | ff_cold | extracted core | met |
-| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 3.9072 MHz | fs_cold | extracted core | met |
-| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.5203 % | ff_cold | extracted core | met |
-| dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.015826 dB | ss_hot | extracted core | met |
-| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.046876 dB | ff_cold | extracted core | met |
-| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 50.612 dB | ss_hot | extracted core | met |
-| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 40.199 dB | ss_hot | extracted core | met (stretch) |
-| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -56.954 dBc | fs_cold | extracted core | met |
-| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -47.832 dBc | fs_cold vpp=0.2 | extracted core | met (stretch) |
-| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 95.284 uV | ss_hot | extracted core | met |
-| pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 84.865 deg | ff_cold | extracted core | met |
-| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 78.131 deg | ff_cold | extracted core | met |
-| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.826 us | ss_hot | extracted core | met |
-| supply_current: Supply current at the best code | at most 600 uA | 432.12 uA | tt | extracted core | met |
-| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 2.233 % | fs_cold | model against extracted | met |
-| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 3.936 MHz | tt sample 3 | extracted core | met |
-| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.019043 dB | tt sample 1 | extracted core | met |
-| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.19387 dB | tt sample 10 | extracted core | met |
-| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 50.81 dB | tt sample 1 | extracted core | met |
-| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -62.175 dBc | tt sample 10 | extracted core | met |
-| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.4701 % | tt sample 9 | extracted core | met |
-| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.7244 | ss_hot | extracted core | met |
-| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.25577 dB | ff_cold sample 10 | extracted core | met |
-| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -51.677 dBc | fs_cold sample 10 | extracted core | met |
-| pair_vgs: Input pair VGS at the 0.6 V common mode, code 8, fs_cold | at most 0.4 V | 0.50623 V | fs_cold | schematic | missed; pending: 0.506 V at fs_cold against 0.40 V; a shorter pair gains nothing, a doubled pair 25 mV and a fifth less tail current 10 mV (three attempts in the design notes); THD at fs_cold with mismatch is met |
-| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 50.612 dB | ss_hot | extracted core | met (stretch) |
-| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 13.063 mV | tt, 3sigma of 10 samples | extracted core | missed (stretch); pending: output_offset 13.1 mV at 3 sigma over ten samples at tt (stretch, at most 10; 12.4 mV before the nfet mirror trim, whose redrawn core meets the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
-| powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01589 uA | fs_cold | extracted core | met |
-| powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.89634 uA | fs_cold temp=70 vdd=1.3 | extracted core | met |
-| powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.25626 uA | ff_cold temp=70 | extracted core | met |
-| supply_code15: Supply current at code 15, the highest | at most 600 uA | 507.57 uA | tt | extracted core | met (stretch) |
-| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 50.837 dB | ss_hot | schematic | met |
-| ota_supply: OTA input-referred supply sensitivity at 100 kHz, code 8 | at most 2.5 mV/V | 0.28495 mV/V | ff_cold | schematic | met |
-| ota_gain: OTA DC gain, gm times output resistance, code 8 | at least 52 dB | 47.4 dB | ss_hot | schematic | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.95 deg at ss_hot (8), ota_gm_code15 208 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.84 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
-| ota_phase_lag: Phase lag of the OTA transconductance at 4 MHz, code 8 | at most 8 deg | 9.9565 deg | ss_hot | schematic | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.95 deg at ss_hot (8), ota_gm_code15 208 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.84 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
-| ota_gm_code0: OTA gm at code 0, low enough to reach the lowest cutoff | at most 164 uS | 129.76 uS | ff_cold | schematic | met (stretch) |
-| ota_gm_code15: OTA gm at code 15, high enough to reach the highest cutoff | at least 303 uS | 208.55 uS | ss_hot | schematic | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.95 deg at ss_hot (8), ota_gm_code15 208 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.84 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
-| ota_gm_ratio: OTA gm at code 15 over code 0, the tuning range | at least 2 | 1.8352 | sf_cold | schematic | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.95 deg at ss_hot (8), ota_gm_code15 208 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.84 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
-| ota_offset: OTA output offset current with no mismatch, code 8 | at least -50, at most 50 nA | 47.571 nA | ff_cold | schematic | met (stretch) |
-| ota_offset_mismatch: Sigma of one OTA's input-referred offset, with mismatch, code 8 | at most 0.45 mV | 0.89987 mV | tt, sigma of 10 samples | schematic | missed; pending: 0.90 mV sigma of one OTA's input offset at tt with the fixed seeds (2.06 mV over 100 samples) against 0.45 mV; five attempts in the design notes (attempts on the OTA's random offset) reach 0.51 mV at best, with every device at four times its area and 19.5 to 22 degrees of lag at 4 MHz; the pfet mirrors carry 62 % of the variance and their poles set the lag |
-| ota_alone_vs_core: gm of ota_ls alone against the OTAs in the drawn core, code 8 | at most 2 % | 0.631 % | fs_cold | schematic against extracted | met |
-| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.11908 dB | ff_cold | extracted core | met |
+| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 40.245 dB | tt | extracted | met |
+| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 35.258 dB | ff_cold | extracted | met |
+| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.0847 MHz | ff_cold | extracted | met |
+| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.4088 % | ff_cold | extracted | met |
+| dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.014851 dB | ss_hot | extracted | met |
+| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.044223 dB | ff_cold | extracted | met |
+| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 49.112 dB | ss_hot | extracted | met |
+| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 40.891 dB | ss_hot | extracted | met (stretch) |
+| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -56.457 dBc | fs_cold | extracted | met |
+| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.093 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
+| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 144.86 uV | ss_hot | extracted | met |
+| pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 104.86 deg | fs_cold | extracted | met |
+| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 63.536 deg | ff_cold | extracted | met |
+| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.893 us | ss_hot | extracted | met |
+| supply_current: Supply current at the best code | at most 600 uA | 366.46 uA | tt | extracted | met |
+| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 1.954 % | fs_cold | model against extracted | met |
+| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 4.0926 MHz | tt sample 1 | extracted | met |
+| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.03638 dB | tt sample 5 | extracted | met |
+| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.016175 dB | tt sample 5 | extracted | met |
+| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 47.751 dB | tt sample 3 | extracted | met |
+| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -56.984 dBc | tt sample 3 | extracted | met |
+| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 43.136 dB | ff_cold | extracted | met |
+| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.8813 % | tt sample 5 | extracted | met |
+| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.72098 | ss_hot | extracted | met |
+| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.05264 dB | ff_cold sample 6 | extracted | met |
+| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -46.939 dBc | fs_cold sample 3 | extracted | met |
+| pair_vgs: Input pair VGS at the 0.6 V common mode, code 8, fs_cold | at most 0.4 V | 0.50557 V | fs_cold | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 0.506 V at fs_cold against 0.40 V; a shorter pair gains nothing, a doubled pair 25 mV and a fifth less tail current 10 mV (three attempts in the design notes); THD at fs_cold with mismatch is met |
+| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 49.112 dB | ss_hot | extracted | met (stretch) |
+| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.92 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.9 mV at 3 sigma over ten samples at tt (stretch, at most 10; 13.1 mV before the tail capacitors and the redrawn buffers, which meet the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
+| powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01608 uA | fs_cold | extracted | met |
+| powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.8991 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
+| powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.25663 uA | ff_cold temp=70 | extracted | met |
+| supply_code15: Supply current at code 15, the highest | at most 600 uA | 441.91 uA | tt | extracted | met (stretch) |
+| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 48.718 dB | ss_hot | extracted | met |
+| ota_supply: OTA input-referred supply sensitivity at 100 kHz, code 8 | at most 2.5 mV/V | 0.29448 mV/V | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met |
+| ota_gain: OTA DC gain, gm times output resistance, code 8 | at least 52 dB | 47.35 dB | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
+| ota_phase_lag: Phase lag of the OTA transconductance at 4 MHz, code 8 | at most 8 deg | 9.9236 deg | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
+| ota_gm_code0: OTA gm at code 0, low enough to reach the lowest cutoff | at most 164 uS | 128.96 uS | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met (stretch) |
+| ota_gm_code15: OTA gm at code 15, high enough to reach the highest cutoff | at least 303 uS | 210.57 uS | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
+| ota_gm_ratio: OTA gm at code 15 over code 0, the tuning range | at least 2 | 1.8491 | sf_cold | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
+| ota_offset: OTA output offset current with no mismatch, code 8 | at least -50, at most 50 nA | 48.802 nA | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met (stretch) |
+| ota_offset_mismatch: Sigma of one OTA's input-referred offset, with mismatch, code 8 | at most 0.45 mV | 1.3277 mV | tt, sigma of 10 samples | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 1.33 mV sigma of one OTA's input offset at tt with the fixed seeds (0.90 mV before the tail capacitors moved the device order; 2.06 mV over 100 samples) against 0.45 mV; five attempts in the design notes (attempts on the OTA's random offset) reach 0.51 mV at best, with every device at four times its area and 19.5 to 22 degrees of lag at 4 MHz; the pfet mirrors carry 62 % of the variance and their poles set the lag |
+| ota_alone_vs_core: gm of ota_ls alone against the OTAs in the drawn core, code 8 | at most 2 % | 0.629 % | fs_cold | schematic against extracted | met |
+| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.10647 dB | ff_cold | extracted | met |
+| dac_step: Largest step of itune between adjacent codes, extracted DAC into the tail diode | at most 8 % | 7.7741 % | sf_cold | extracted | met |
+| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 63.08 deg | ff_cold | extracted | met |
+| refbuf_pm: Phase margin of the extracted reference buffer with the vref gates of OTA3 and OTA4 and its vref wiring | at least 55 deg | 104.74 deg | fs_cold | extracted | met |
+| refbuf_peaking: Closed-loop peaking from the buffer's input to vref, 1 MHz to 1 GHz, with the vref gates of OTA3 and OTA4 and its vref wiring | at most 1 dB | -0.14533 dB | sf_cold | extracted | met |
+| refbuf_gain_margin: Gain margin of the reference buffer's loop with the vref gates of OTA3 and OTA4 and its vref wiring | at least 10 dB | 14.919 dB | sf_cold | extracted | met |
 <!-- results end -->
 
 ![Supply rejection against frequency at five corners, extracted](psrr_vs_frequency.png)
@@ -129,12 +135,12 @@ Every analog block is drawn and signed off alone on its extraction: the core, th
 
 | Block | Area | Configuration | Drawn as |
 |---|---|---|---|
-| biquad_core | AREA_CORE um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
-| tune_dac | AREA_DAC um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
-| miller_buffer | AREA_OUT um² | signoff/buffer.toml | common-centroid input pair, interdigitated mirror load, the filter resistor as a serpentine, MIM capacitors, a guard ring |
-| ref_buffer | AREA_REF um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file |
+| biquad_core | 147,306 um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
+| tune_dac | 14,792 um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
+| miller_buffer | 9,626 um² | signoff/buffer.toml | common-centroid input pair, interdigitated mirror load, the filter resistor as a serpentine, MIM capacitors, a guard ring |
+| ref_buffer | 16,461 um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file |
 
-Each layout is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS (RUN_NAME).
+Each layout is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS (the run of the results table).
 
 ![Core layout](biquad_core_layout.png)
 
