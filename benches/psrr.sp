@@ -1,4 +1,4 @@
-psrr: supply to output rejection at the best code
+psrr: supply to output rejection at the best code, 1 kHz to 1 GHz
 .include benches/fixture.inc
 .include cells/gasket_biquad.spice
 
@@ -13,12 +13,16 @@ Iref iref 0 10u
 .include benches/best_code.inc
 
 .control
-ac dec 50 1k 10Meg
+* The sweep runs to 1 GHz because the ripple of the SerDes core beside the filter lies
+* from tens of MHz to beyond it, and a buffer passes the supply above its crossover.
+ac dec 50 1k 1G
 
-* supply response curve
+* supply response of vout and of the two inner nets that feed it, for meas/stopband.py
 set wr_singlescale
 set wr_vecnames
 wrdata psrr_vout.txt vdb(vout)
+wrdata psrr_vo.txt vdb(xdut.vo)
+wrdata psrr_vref.txt vdb(xdut.vref)
 
 meas ac supply_100k find vdb(vout) at=100k
 meas ac supply_1m find vdb(vout) at=1Meg

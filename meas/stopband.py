@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Worst stopband attenuation of an AC magnitude record."""
+"""Least attenuation of an AC magnitude record over a band: the filter's stopband, or the supply
+rejection of a net when the record is the response to ac 1 on vdd, read against 0 dB."""
 
 import argparse
 import sys
@@ -22,7 +23,7 @@ def attenuation_db(frequency, gain_db, low=50e6, high=1e9, reference_db=None):
     or against reference_db where it is given (0 for a net's level against the source).
 
     Returns the attenuation in dB and the frequency where it occurs."""
-    if frequency[0] > REFERENCE_MAX_HZ:
+    if reference_db is None and frequency[0] > REFERENCE_MAX_HZ:
         raise SweepError(f"record starts at {frequency[0]:g} Hz, above the passband reference of {REFERENCE_MAX_HZ:g} Hz")
     if frequency[0] > low or frequency[-1] < high * (1 - 1e-9):
         raise SweepError(f"record spans {frequency[0]:g} to {frequency[-1]:g} Hz, short of {low:g} to {high:g} Hz")
@@ -40,7 +41,7 @@ def attenuation_db(frequency, gain_db, low=50e6, high=1e9, reference_db=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="stopband attenuation of a wrdata record of vdb against frequency")
+    parser = argparse.ArgumentParser(description="least attenuation over a band of a wrdata record of vdb against frequency")
     parser.add_argument("file", help="wrdata file with frequency and one vector in dB")
     parser.add_argument("--low", type=float, default=50e6, help="lower edge of the stopband in Hz")
     parser.add_argument("--high", type=float, default=1e9, help="upper edge of the stopband in Hz")
@@ -51,7 +52,7 @@ def main(argv=None):
         frequency, gain = read_sweep(args.file)
         attenuation, where = attenuation_db(frequency, gain, args.low, args.high, args.reference_db)
     except SweepError as error:
-        print(f"stopband: {error}", file=sys.stderr)
+        print(f"stopband: {args.name}: {error}", file=sys.stderr)
         return 1
     print(f"{args.name}_db = {attenuation:.3f}")
     print(f"{args.name}_mhz = {where / 1e6:.4g}")
