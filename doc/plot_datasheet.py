@@ -18,7 +18,7 @@ PSRR_MIN_DB = 30
 
 # curve file and swept band of each bench
 FILES = {"tune": "tune_vout.txt", "psrr": "psrr_vout.txt", "noise": "noise_vout.txt", "stopband": "stopband_vout.txt"}
-BANDS = {"tune": (1e3, 100e6), "psrr": (1e3, 10e6), "noise": (10e3, 10e6), "stopband": (1e3, 1e9)}
+BANDS = {"tune": (1e3, 100e6), "psrr": (1e3, 1e9), "noise": (10e3, 10e6), "stopband": (1e3, 1e9)}
 PNGS = {"magnitude": "magnitude_tt.png", "psrr": "psrr_vs_frequency.png", "noise": "noise_density.png",
         "stopband": "stopband_vs_frequency.png"}
 STOPBAND = (50e6, 1e9)

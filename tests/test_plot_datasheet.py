@@ -14,7 +14,7 @@ spec.loader.exec_module(plot_datasheet)
 
 GOOD = {
     "tune": "datasheet_magnitude_2mhz.txt",
-    "psrr": "datasheet_psrr_50db.txt",
+    "psrr": "datasheet_psrr_1ghz.txt",
     "noise": "datasheet_noise_flicker.txt",
     "stopband": "datasheet_stopband_4mhz.txt",
 }
@@ -78,9 +78,15 @@ def test_butterworth_is_3db_down_at_4mhz():
 
 # supply rejection
 def test_rejection_is_positive_and_read_at_the_spec_points():
-    frequency, psrr_db = plot_datasheet.rejection(CASES / "datasheet_psrr_50db.txt")
+    frequency, psrr_db = plot_datasheet.rejection(CASES / "datasheet_psrr_1ghz.txt")
     assert plot_datasheet.value_at(frequency, psrr_db, 100e3) == pytest.approx(50.0, abs=1e-6)
     assert plot_datasheet.value_at(frequency, psrr_db, 1e6) == pytest.approx(30.0, abs=1e-6)
+    assert plot_datasheet.value_at(frequency, psrr_db, 1e9) == pytest.approx(10.0, abs=1e-6)
+
+
+def test_rejection_record_that_stops_at_10mhz_fails():
+    with pytest.raises(plot_datasheet.RunError, match="datasheet_psrr_50db.txt: sweep covers 1000 to 1e\\+07 Hz"):
+        plot_datasheet.rejection(CASES / "datasheet_psrr_50db.txt")
 
 
 def test_short_sweep_fails():
