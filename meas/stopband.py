@@ -43,8 +43,8 @@ def attenuation_db(frequency, gain_db, low=50e6, high=1e9, reference_db=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="least attenuation over a band of a wrdata record of vdb against frequency")
     parser.add_argument("file", help="wrdata file with frequency and one vector in dB")
-    parser.add_argument("--low", type=float, default=50e6, help="lower edge of the stopband in Hz")
-    parser.add_argument("--high", type=float, default=1e9, help="upper edge of the stopband in Hz")
+    parser.add_argument("--low", type=float, default=50e6, help="lower edge of the band in Hz")
+    parser.add_argument("--high", type=float, default=1e9, help="upper edge of the band in Hz")
     parser.add_argument("--name", default="attenuation", help="figure name to print, before _db and _mhz")
     parser.add_argument("--reference-db", type=float, help="reference level in dB, in place of the first point's")
     args = parser.parse_args(argv)
