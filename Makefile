@@ -36,9 +36,12 @@ results: setup layout model
 test: setup model
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole; a failing one does not stop the others
+# every configuration whole, each with its wall and CPU time; a failing one does not stop the others
 signoff: setup layout model
-	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml -j $(JOBS) || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	  TIMEFORMAT="signoff $$config: wall %R s, user %U s, system %S s"; \
+	  time signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
