@@ -12,8 +12,8 @@ Xcore vdd 0 vin vref vo itune biquad_core
 * In unity gain its source follows vo, as here. The device is repeated from miller_buffer
 * because a bench cell with no layout makes signoff judge the row on the schematic;
 * tests/test_core_bench.py holds it to the buffer's.
-XM2 vdd vo load_tail 0 sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
-Iload load_tail 0 12.5u
+XM2 vdd vo load_tail 0 sky130_fd_pr__nfet_01v8_lvt w=153.6 l=1 nf=16 ad=22.272 as=25.056 pd=158.24 ps=178.02
+Iload load_tail 0 20u
 
 .control
 ac dec 100 1.2k 100Meg

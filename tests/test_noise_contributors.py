@@ -166,12 +166,13 @@ def run_post(folder):
 
 
 def test_post_names_the_buffers_devices(tmp_path):
-    write(tmp_path, {MOS.format("x0"): 30, "onoise_total_r.xbuffer.x3.rbody": 40})
-    (tmp_path / "cells.spice").write_text(NETLIST.read_text())
+    write(tmp_path, {MOS.format("x0"): 30, MOS.format("x2"): 20, "onoise_total_r.xbuffer.x3.rbody": 40})
+    (tmp_path / "cells.spice").write_text((CASES / "noise_extracted_buffer.spice").read_text())
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "noise_xrs_uv = 40.00" in result.stdout
-    assert "noise_xm5a_uv = 30.00" in result.stdout
+    assert "noise_xrb_uv = 40.00" in result.stdout
+    assert "noise_xm5a_xm5b_uv = 30.00" in result.stdout
+    assert "noise_xm1_uv = 20.00" in result.stdout
 
 
 def test_post_fails_without_the_runs_netlist(tmp_path):
