@@ -11,10 +11,54 @@ CAP_GAP = 3000
 SPREADS = 10
 SHIFTS = 10
 
+# Matched groups of each cell along its nfet and pfet rows, left to right. A pair is interleaved
+# about a shared source, else common-centroid. A mirror is drawn in the order given, and a device
+# named twice in it is split into halves there. Every other transistor follows in file order.
+PLANS = {
+    "ref_buffer": {
+        "nfet": [("mirror", "XM5 XM7 XMB XM7 XMCS"), ("pair", "XM1 XM2")],
+        "pfet": [("pair", "XM3A XM4A"), ("pair", "XM3B XM4B"), ("row", "XM6")],
+    },
+    "miller_buffer": {
+        "nfet": [("mirror", "XM5A XM5B XMPS XMB XMCS XMB XMPS XM5B XM5A"), ("pair", "XM1 XM2"),
+                 ("pair", "XMN1 XMN2"), ("row", "XM6")],
+        "pfet": [("pair", "XMF1 XMF2"), ("pair", "XMC1 XMC2"), ("row", "XM7 XMPD")],
+    },
+}
+
+TRANSISTORS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__nfet_01v8_lvt": "nfet",
+               "sky130_fd_pr__pfet_01v8": "pfet", "sky130_fd_pr__pfet_01v8_lvt": "pfet"}
+BODIES = {"nfet": "vss", "pfet": "vdd"}
+RESISTOR = "sky130_fd_pr__res_high_po"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+
 
 def ports_of(name):
     text = (ROOT / "cells" / f"{name}.spice").read_text()
     return re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I).group(1).split()
+
+
+def check_cell(name, source):
+    """Refuses a cell file with an element or a device that the layout has no way to draw."""
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    body = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    for line in body.splitlines()[1:-1]:
+        line = line.split("$")[0].split(";")[0].strip()
+        if line.startswith("+"):
+            raise SystemExit(f"{name}: cells/{name}.spice continues a line with '+', which the layout does not read")
+        if line and line[0] not in "*." and line[0].upper() != "X":
+            raise SystemExit(f"{name}: the layout draws kit devices only, and cells/{name}.spice holds '{line}'")
+    for device, data in source.items():
+        model = data["model"]
+        if model in TRANSISTORS:
+            kind = TRANSISTORS[model]
+            if len(data["nets"]) != 4 or data["nets"][3] != BODIES[kind]:
+                raise SystemExit(f"{name}: {device} is drawn in the {kind} row, so its body must be {BODIES[kind]}")
+        elif model == RESISTOR:
+            if len(data["nets"]) != 3 or data["nets"][2] != "vss":
+                raise SystemExit(f"{name}: {device} sits on the substrate, so its body terminal must be vss")
+        elif model != CAPACITOR or len(data["nets"]) != 2:
+            raise SystemExit(f"{name}: the layout has no place for {device} ({model})")
 
 
 def split(source, name):
@@ -28,63 +72,66 @@ def split(source, name):
     return parts
 
 
-def matched(first, second, source, sides=("top", "bot")):
+def mirror(names, source):
+    """A mirror's units in the order given, with a device named twice split into halves at its two places."""
+    halves, order = {}, []
+    for device in names:
+        count = names.count(device)
+        if count > 2:
+            raise SystemExit(f"a mirror names {device} {count} times, and a device is split in two at most")
+        if count == 1:
+            order.append(device)
+            continue
+        halves.update(split(source, device))
+        order += [piece for piece in split(source, device) if piece not in order][:1]
+    return units_of(order, {**source, **halves})
+
+
+def matched(first, second, source):
     """Two matched devices: interleaved finger by finger about a shared source, else in ABBA units of two."""
     a, b = mos(first, source), mos(second, source)
     if a["s"] == b["s"]:
-        return interleaved_pair(first, second, source, sides)
+        return interleaved_pair(first, second, source, ("top", "top") if a["g"] == b["g"] else ("top", "bot"))
     if a["fingers"] == b["fingers"] and a["fingers"] % 2 == 0:
         return common_centroid_pair(first, second, source)
     return units_of([first, second], source)
 
 
 def rows(name, source):
-    """The device groups of both rows, checked against the cell file."""
-    named = ["XM1", "XM2", "XM3A", "XM4A", "XM3B", "XM4B", "XM6"]
-    absent = [device for device in named if device not in source]
+    """The transistor groups of both rows, the resistors and the capacitors, checked against the cell file."""
+    if name not in PLANS:
+        raise SystemExit(f"{name}: buffers.py has no plan for this cell")
+    check_cell(name, source)
+    named = [device for kind in ("nfet", "pfet") for _, names in PLANS[name][kind] for device in names.split()]
+    absent = sorted(set(named) - set(source))
     if absent:
         raise SystemExit(f"{name}: the layout places {absent}, which cells/{name}.spice does not hold")
-    nfets = [device for device, data in source.items() if "nfet" in data["model"]]
-    diodes = [device for device in nfets if source[device]["nets"][0] == source[device]["nets"][1]]
-    if len(diodes) != 1:
-        raise SystemExit(f"{name}: the layout needs one nfet bias diode, and cells/{name}.spice holds {diodes}")
-    diode = diodes[0]
-    bias_net = source[diode]["nets"][1]
 
-    # nfet row: the bias mirror with its largest device split about the diode, the input pair, the rest
-    mirror = [device for device in nfets if device != diode and source[device]["nets"][1:3] == [bias_net, "vss"]]
-    if not mirror:
-        raise SystemExit(f"{name}: nothing in cells/{name}.spice copies the bias diode {diode}")
-    sink = max(mirror, key=lambda device: int(source[device].get("nf", 1)))
-    halves = split(source, sink)
-    pieces = list(halves)
-    others = [device for device in mirror if device != sink]
-    middle = len(others) // 2
-    order = others[:middle] + pieces[:1] + [diode] + pieces[1:] + others[middle:]
-    bias = {**source, **halves}
-    used = {diode, *mirror, *named}
-    rest_n = [device for device in nfets if device not in used]
-    n_groups = [units_of(order, bias), matched("XM1", "XM2", source)]
-    if rest_n:
-        n_groups.append(units_of(rest_n, source))
+    drawn = []
+    for kind in ("nfet", "pfet"):
+        groups = []
+        for style, names in PLANS[name][kind]:
+            names = names.split()
+            wrong = [device for device in names if TRANSISTORS[source[device]["model"]] != kind]
+            if wrong:
+                raise SystemExit(f"{name}: {wrong} are not of the {kind} row that the layout puts them in")
+            if style == "pair" and len(names) != 2:
+                raise SystemExit(f"{name}: a matched pair is two devices, not {names}")
+            if style == "mirror":
+                groups.append(mirror(names, source))
+            elif style == "pair":
+                groups.append(matched(*names, source))
+            else:
+                groups.append(units_of(names, source))
+        rest = [device for device, data in source.items()
+                if TRANSISTORS.get(data["model"]) == kind and device not in named]
+        if rest:
+            groups.append(units_of(rest, source))
+        drawn.append(groups)
 
-    # pfet row: the mirror load, its cascodes, the second stage, the rest
-    rest_p = [device for device, data in source.items() if "pfet" in data["model"] and device not in used]
-    p_groups = [matched("XM3A", "XM4A", source, ("top", "top")), matched("XM3B", "XM4B", source),
-                units_of(["XM6"], source)]
-    if rest_p:
-        p_groups.append(units_of(rest_p, source))
-
-    resistors = [device for device, data in source.items() if "res_high_po" in data["model"]]
-    for device in resistors:
-        if source[device]["nets"][2] != "vss":
-            raise SystemExit(f"{name}: {device} sits on the substrate, so its body terminal must be vss")
-    caps = [device for device, data in source.items() if "cap_mim" in data["model"]]
-    placed = used | set(rest_n) | set(rest_p) | set(resistors) | set(caps)
-    missing = set(source) - placed
-    if missing:
-        raise SystemExit(f"{name}: devices with no place in the layout: {sorted(missing)}")
-    return n_groups, p_groups, resistors, caps
+    resistors = [device for device, data in source.items() if data["model"] == RESISTOR]
+    caps = [device for device, data in source.items() if data["model"] == CAPACITOR]
+    return drawn[0], drawn[1], resistors, caps
 
 
 def draw_row(pen, groups, gap, start=0):
