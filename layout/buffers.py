@@ -14,6 +14,7 @@ SHIFTS = 10
 # Matched groups of each cell along its nfet and pfet rows, left to right. A pair is interleaved
 # about a shared source, else common-centroid. A mirror is drawn in the order given, and a device
 # named twice in it is split into halves there. Every other transistor follows in file order.
+# The capacitors sit beside the pfet well, or with caps "above" in a tier over both rows.
 PLANS = {
     "ref_buffer": {
         "nfet": [("mirror", "XM5 XM7 XMB XM7 XMCS"), ("pair", "XM1 XM2")],
@@ -23,6 +24,7 @@ PLANS = {
         "nfet": [("mirror", "XM5A XM5B XMPS XMB XMCS XMB XMPS XM5B XM5A"), ("pair", "XM1 XM2"),
                  ("pair", "XMN1 XMN2"), ("row", "XM6")],
         "pfet": [("pair", "XMF1 XMF2"), ("pair", "XMC1 XMC2"), ("row", "XM7 XMPD")],
+        "caps": "above",
     },
 }
 
@@ -161,6 +163,7 @@ def buffer(layout, name):
     cell = layout.create_cell(name)
     pen = Pen(cell)
     heights = [max(unit[0]["fw"] for units in groups for unit in units) for groups in (n_groups, p_groups)]
+    above = PLANS[name].get("caps") == "above"
 
     # Both rows share one set of riser columns. Where a stretch of the rows holds more pins than
     # columns, the pfet row is shifted, and failing that both rows are spread, until every pin finds one.
@@ -172,10 +175,12 @@ def buffer(layout, name):
         n_right, n_row = draw_row(pens[0], n_groups, gap)
         p_right, p_row = draw_row(pens[1], p_groups, gap, start)
 
-        # capacitors beside the pfet well, each with a strap column to either plate
+        p_depth = scratch.bbox().top
+
+        # capacitors beside the pfet well or in a tier above both rows, each with a strap column to either plate
         well_x = (-1500, p_right + 1500)
         cap_pins, cap_places = [], []
-        x0 = well_x[1] + 400 + CAP_GAP
+        x0 = 0 if above else well_x[1] + 400 + CAP_GAP
         for device in caps:
             width, length = nm(source[device]["w"]), nm(source[device]["l"])
             top, bottom = source[device]["nets"][:2]
@@ -183,19 +188,21 @@ def buffer(layout, name):
             cap_pins += [(bottom, x0 + 700, x0 + width - 700), (top, x0 + 700, x0 + width - 700)]
             x0 += width + CAP_GAP
 
-        # each resistor at the end of the shorter row, on the substrate beyond the caps in the upper one
-        ends, starts = [n_right, x0 - CAP_GAP], [n_right + gap, x0]
+        cap_right = x0 - CAP_GAP
+
+        # each resistor at the end of the shorter row, on the substrate beyond the well and any caps in the upper one
+        ends, starts = [n_right, cap_right], [n_right + gap, well_x[1] + 400 + CAP_GAP if above else x0]
         serpentines = []
         for device in resistors:
             row = 0 if starts[0] <= starts[1] else 1
-            legs = legs_for(device, source, heights[row])
+            legs = legs_for(device, source, max(heights))
             ends[row], more = serpentine(pens[row], starts[row], device, source, legs)
             serpentines.append((row, starts[row], device, legs))
             (n_row, p_row)[row].extend(more)
             starts[row] = ends[row] + gap
-        n_bottom, p_depth = scratch.bbox().bottom, scratch.bbox().top
+        n_bottom, upper_depth = scratch.bbox().bottom, scratch.bbox().top
         scratch.delete()
-        right = max(ends)
+        right = max(*ends, cap_right)
 
         every = n_row + p_row
         try:
@@ -249,7 +256,7 @@ def buffer(layout, name):
 
     # Capacitors above the channel, so that no track passes under another net's plate.
     # A met3 strap drops from each bottom plate and a met4 strap from each top plate to its track.
-    cap_y = channel_top + 2500
+    cap_y = max(well[3] + 400, p_y + upper_depth) + CAP_GAP if above else channel_top + 2500
     cap_top = cap_y
     for k, (x0, width, length, top, bottom) in enumerate(cap_places):
         pen.rect("met3", x0 - 200, cap_y - 200, x0 + width + 200, cap_y + length + 200)
@@ -262,7 +269,7 @@ def buffer(layout, name):
         cap_top = max(cap_top, cap_y + length + 200)
 
     # outer ring
-    outer = (port_x["vss"] - 2100, n_bottom - 1500, right + 3500, max(well[3], cap_top) + 2000)
+    outer = (port_x["vss"] - 2100, n_bottom - 1500, right + 3500, max(well[3], cap_top, p_y + upper_depth) + 2000)
     ring(pen, *outer, "p")
 
     # pins and risers
