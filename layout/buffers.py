@@ -75,7 +75,10 @@ def split(source, name):
 
 
 def mirror(names, source):
-    """A mirror's units in the order given, with a device named twice split into halves at its two places."""
+    """A mirror's units in the order given, with a device named twice split into halves at its two places.
+
+    The gates of the most common net are contacted on top and any others below, because bars of two
+    nets side by side would break the npc spacing."""
     halves, order = {}, []
     for device in names:
         count = names.count(device)
@@ -86,7 +89,10 @@ def mirror(names, source):
             continue
         halves.update(split(source, device))
         order += [piece for piece in split(source, device) if piece not in order][:1]
-    return units_of(order, {**source, **halves})
+    units = units_of(order, {**source, **halves})
+    gates = [device["g"] for device, fingers, _, _ in units for _ in range(fingers)]
+    common = max(gates, key=gates.count)
+    return [(device, fingers, "top" if device["g"] == common else "bot", flip) for device, fingers, _, flip in units]
 
 
 def matched(first, second, source):
