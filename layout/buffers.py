@@ -11,10 +11,56 @@ CAP_GAP = 3000
 SPREADS = 10
 SHIFTS = 10
 
+# Matched groups of each cell along its nfet and pfet rows, left to right. A pair is interleaved
+# about a shared source, else common-centroid. A mirror is drawn in the order given, and a device
+# named twice in it is split into halves there. Every other transistor follows in file order.
+# The capacitors sit beside the pfet well, or with caps "above" in a tier over both rows.
+PLANS = {
+    "ref_buffer": {
+        "nfet": [("mirror", "XM5 XM7 XMB XM7 XMCS"), ("pair", "XM1 XM2")],
+        "pfet": [("pair", "XM3A XM4A"), ("pair", "XM3B XM4B"), ("row", "XM6")],
+    },
+    "miller_buffer": {
+        "nfet": [("mirror", "XM5A XM5B XMPS XMB XMCS XMB XMPS XM5B XM5A"), ("pair", "XM1 XM2"),
+                 ("pair", "XMN1 XMN2"), ("row", "XM6")],
+        "pfet": [("pair", "XMF1 XMF2"), ("pair", "XMC1 XMC2"), ("row", "XM7 XMPD")],
+        "caps": "above",
+    },
+}
+
+TRANSISTORS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__nfet_01v8_lvt": "nfet",
+               "sky130_fd_pr__pfet_01v8": "pfet", "sky130_fd_pr__pfet_01v8_lvt": "pfet"}
+BODIES = {"nfet": "vss", "pfet": "vdd"}
+RESISTOR = "sky130_fd_pr__res_high_po"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+
 
 def ports_of(name):
     text = (ROOT / "cells" / f"{name}.spice").read_text()
     return re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I).group(1).split()
+
+
+def check_cell(name, source):
+    """Refuses a cell file with an element or a device that the layout has no way to draw."""
+    text = (ROOT / "cells" / f"{name}.spice").read_text()
+    body = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    for line in body.splitlines()[1:-1]:
+        line = line.split("$")[0].split(";")[0].strip()
+        if line.startswith("+"):
+            raise SystemExit(f"{name}: cells/{name}.spice continues a line with '+', which the layout does not read")
+        if line and line[0] not in "*." and line[0].upper() != "X":
+            raise SystemExit(f"{name}: the layout draws kit devices only, and cells/{name}.spice holds '{line}'")
+    for device, data in source.items():
+        model = data["model"]
+        if model in TRANSISTORS:
+            kind = TRANSISTORS[model]
+            if len(data["nets"]) != 4 or data["nets"][3] != BODIES[kind]:
+                raise SystemExit(f"{name}: {device} is drawn in the {kind} row, so its body must be {BODIES[kind]}")
+        elif model == RESISTOR:
+            if len(data["nets"]) != 3 or data["nets"][2] != "vss":
+                raise SystemExit(f"{name}: {device} sits on the substrate, so its body terminal must be vss")
+        elif model != CAPACITOR or len(data["nets"]) != 2:
+            raise SystemExit(f"{name}: the layout has no place for {device} ({model})")
 
 
 def split(source, name):
@@ -28,63 +74,72 @@ def split(source, name):
     return parts
 
 
-def matched(first, second, source, sides=("top", "bot")):
+def mirror(names, source):
+    """A mirror's units in the order given, with a device named twice split into halves at its two places.
+
+    The gates of the most common net are contacted on top and any others below, because bars of two
+    nets side by side would break the npc spacing."""
+    halves, order = {}, []
+    for device in names:
+        count = names.count(device)
+        if count > 2:
+            raise SystemExit(f"a mirror names {device} {count} times, and a device is split in two at most")
+        if count == 1:
+            order.append(device)
+            continue
+        halves.update(split(source, device))
+        order += [piece for piece in split(source, device) if piece not in order][:1]
+    units = units_of(order, {**source, **halves})
+    gates = [device["g"] for device, fingers, _, _ in units for _ in range(fingers)]
+    common = max(gates, key=gates.count)
+    return [(device, fingers, "top" if device["g"] == common else "bot", flip) for device, fingers, _, flip in units]
+
+
+def matched(first, second, source):
     """Two matched devices: interleaved finger by finger about a shared source, else in ABBA units of two."""
     a, b = mos(first, source), mos(second, source)
     if a["s"] == b["s"]:
-        return interleaved_pair(first, second, source, sides)
+        return interleaved_pair(first, second, source, ("top", "top") if a["g"] == b["g"] else ("top", "bot"))
     if a["fingers"] == b["fingers"] and a["fingers"] % 2 == 0:
         return common_centroid_pair(first, second, source)
     return units_of([first, second], source)
 
 
 def rows(name, source):
-    """The device groups of both rows, checked against the cell file."""
-    named = ["XM1", "XM2", "XM3A", "XM4A", "XM3B", "XM4B", "XM6"]
-    absent = [device for device in named if device not in source]
+    """The transistor groups of both rows, the resistors and the capacitors, checked against the cell file."""
+    if name not in PLANS:
+        raise SystemExit(f"{name}: buffers.py has no plan for this cell")
+    check_cell(name, source)
+    named = [device for kind in ("nfet", "pfet") for _, names in PLANS[name][kind] for device in names.split()]
+    absent = sorted(set(named) - set(source))
     if absent:
         raise SystemExit(f"{name}: the layout places {absent}, which cells/{name}.spice does not hold")
-    nfets = [device for device, data in source.items() if "nfet" in data["model"]]
-    diodes = [device for device in nfets if source[device]["nets"][0] == source[device]["nets"][1]]
-    if len(diodes) != 1:
-        raise SystemExit(f"{name}: the layout needs one nfet bias diode, and cells/{name}.spice holds {diodes}")
-    diode = diodes[0]
-    bias_net = source[diode]["nets"][1]
 
-    # nfet row: the bias mirror with its largest device split about the diode, the input pair, the rest
-    mirror = [device for device in nfets if device != diode and source[device]["nets"][1:3] == [bias_net, "vss"]]
-    if not mirror:
-        raise SystemExit(f"{name}: nothing in cells/{name}.spice copies the bias diode {diode}")
-    sink = max(mirror, key=lambda device: int(source[device].get("nf", 1)))
-    halves = split(source, sink)
-    pieces = list(halves)
-    others = [device for device in mirror if device != sink]
-    middle = len(others) // 2
-    order = others[:middle] + pieces[:1] + [diode] + pieces[1:] + others[middle:]
-    bias = {**source, **halves}
-    used = {diode, *mirror, *named}
-    rest_n = [device for device in nfets if device not in used]
-    n_groups = [units_of(order, bias), matched("XM1", "XM2", source)]
-    if rest_n:
-        n_groups.append(units_of(rest_n, source))
+    drawn = []
+    for kind in ("nfet", "pfet"):
+        groups = []
+        for style, names in PLANS[name][kind]:
+            names = names.split()
+            wrong = [device for device in names if TRANSISTORS[source[device]["model"]] != kind]
+            if wrong:
+                raise SystemExit(f"{name}: {wrong} are not of the {kind} row that the layout puts them in")
+            if style == "pair" and len(names) != 2:
+                raise SystemExit(f"{name}: a matched pair is two devices, not {names}")
+            if style == "mirror":
+                groups.append(mirror(names, source))
+            elif style == "pair":
+                groups.append(matched(*names, source))
+            else:
+                groups.append(units_of(names, source))
+        rest = [device for device, data in source.items()
+                if TRANSISTORS.get(data["model"]) == kind and device not in named]
+        if rest:
+            groups.append(units_of(rest, source))
+        drawn.append(groups)
 
-    # pfet row: the mirror load, its cascodes, the second stage, the rest
-    rest_p = [device for device, data in source.items() if "pfet" in data["model"] and device not in used]
-    p_groups = [matched("XM3A", "XM4A", source, ("top", "top")), matched("XM3B", "XM4B", source),
-                units_of(["XM6"], source)]
-    if rest_p:
-        p_groups.append(units_of(rest_p, source))
-
-    resistors = [device for device, data in source.items() if "res_high_po" in data["model"]]
-    for device in resistors:
-        if source[device]["nets"][2] != "vss":
-            raise SystemExit(f"{name}: {device} sits on the substrate, so its body terminal must be vss")
-    caps = [device for device, data in source.items() if "cap_mim" in data["model"]]
-    placed = used | set(rest_n) | set(rest_p) | set(resistors) | set(caps)
-    missing = set(source) - placed
-    if missing:
-        raise SystemExit(f"{name}: devices with no place in the layout: {sorted(missing)}")
-    return n_groups, p_groups, resistors, caps
+    resistors = [device for device, data in source.items() if data["model"] == RESISTOR]
+    caps = [device for device, data in source.items() if data["model"] == CAPACITOR]
+    return drawn[0], drawn[1], resistors, caps
 
 
 def draw_row(pen, groups, gap, start=0):
@@ -114,6 +169,7 @@ def buffer(layout, name):
     cell = layout.create_cell(name)
     pen = Pen(cell)
     heights = [max(unit[0]["fw"] for units in groups for unit in units) for groups in (n_groups, p_groups)]
+    above = PLANS[name].get("caps") == "above"
 
     # Both rows share one set of riser columns. Where a stretch of the rows holds more pins than
     # columns, the pfet row is shifted, and failing that both rows are spread, until every pin finds one.
@@ -125,10 +181,12 @@ def buffer(layout, name):
         n_right, n_row = draw_row(pens[0], n_groups, gap)
         p_right, p_row = draw_row(pens[1], p_groups, gap, start)
 
-        # capacitors beside the pfet well, each with a strap column to either plate
+        p_depth = scratch.bbox().top
+
+        # capacitors beside the pfet well or in a tier above both rows, each with a strap column to either plate
         well_x = (-1500, p_right + 1500)
         cap_pins, cap_places = [], []
-        x0 = well_x[1] + 400 + CAP_GAP
+        x0 = 0 if above else well_x[1] + 400 + CAP_GAP
         for device in caps:
             width, length = nm(source[device]["w"]), nm(source[device]["l"])
             top, bottom = source[device]["nets"][:2]
@@ -136,19 +194,21 @@ def buffer(layout, name):
             cap_pins += [(bottom, x0 + 700, x0 + width - 700), (top, x0 + 700, x0 + width - 700)]
             x0 += width + CAP_GAP
 
-        # each resistor at the end of the shorter row, on the substrate beyond the caps in the upper one
-        ends, starts = [n_right, x0 - CAP_GAP], [n_right + gap, x0]
+        cap_right = x0 - CAP_GAP
+
+        # each resistor at the end of the shorter row, on the substrate beyond the well and any caps in the upper one
+        ends, starts = [n_right, cap_right], [n_right + gap, well_x[1] + 400 + CAP_GAP if above else x0]
         serpentines = []
         for device in resistors:
             row = 0 if starts[0] <= starts[1] else 1
-            legs = legs_for(device, source, heights[row])
+            legs = legs_for(device, source, max(heights))
             ends[row], more = serpentine(pens[row], starts[row], device, source, legs)
             serpentines.append((row, starts[row], device, legs))
             (n_row, p_row)[row].extend(more)
             starts[row] = ends[row] + gap
-        n_bottom, p_depth = scratch.bbox().bottom, scratch.bbox().top
+        n_bottom, upper_depth = scratch.bbox().bottom, scratch.bbox().top
         scratch.delete()
-        right = max(ends)
+        right = max(*ends, cap_right)
 
         every = n_row + p_row
         try:
@@ -202,7 +262,7 @@ def buffer(layout, name):
 
     # Capacitors above the channel, so that no track passes under another net's plate.
     # A met3 strap drops from each bottom plate and a met4 strap from each top plate to its track.
-    cap_y = channel_top + 2500
+    cap_y = max(well[3] + 400, p_y + upper_depth) + CAP_GAP if above else channel_top + 2500
     cap_top = cap_y
     for k, (x0, width, length, top, bottom) in enumerate(cap_places):
         pen.rect("met3", x0 - 200, cap_y - 200, x0 + width + 200, cap_y + length + 200)
@@ -215,7 +275,7 @@ def buffer(layout, name):
         cap_top = max(cap_top, cap_y + length + 200)
 
     # outer ring
-    outer = (port_x["vss"] - 2100, n_bottom - 1500, right + 3500, max(well[3], cap_top) + 2000)
+    outer = (port_x["vss"] - 2100, n_bottom - 1500, right + 3500, max(well[3], cap_top, p_y + upper_depth) + 2000)
     ring(pen, *outer, "p")
 
     # pins and risers
