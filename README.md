@@ -2,7 +2,7 @@
 
 gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130 for an optical-link transceiver. It band-limits the received-power and diagnostics path ahead of a monitor ADC. A 4-bit code trims its Butterworth cutoff to 4 MHz within 5 % at every corner. It runs from one supply of 1.1 V to 1.3 V over 0 °C to 70 °C, and because it sits beside a SerDes digital core, supply rejection is its most important figure.
 
-Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. OTA1 and OTA2 sit in parallel on (vin, vo), so each sees only the error between input and output. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage buffers with cascode compensation drive the 1 pF output load and the core's mid-rail reference, each sized for its own load.
+Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. OTA1 and OTA2 sit in parallel on (vin, vo), so each sees only the error between input and output. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage Miller buffers drive the 1 pF output load and the core's mid-rail reference, each designed for its own load. The output buffer has a folded-cascode first stage and an nfet output device against a pfet load whose gate is held to vdd, so neither its second stage nor its compensation capacitor follows the supply, and the filter keeps about 30 dB of supply rejection up to 1 GHz. The reference buffer keeps cascode compensation with a small second stage for its gate load.
 
 ## Block diagram
 
@@ -22,7 +22,7 @@ Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop
 | ota_ls | vdd vss inp inn out ntail | level-shifter-mirror OTA, current out of `out` = gm (v(inp) − v(inn)) |
 | tail_diode | itune vss | the diode that the sixteen OTA tail units copy |
 | tune_dac | vdd vss iref en tune0 tune1 tune2 tune3 itune ibref ibout | tuning DAC, bias distribution, enable; drawn |
-| miller_buffer | vdd vss inp inn out ibias en | output buffer, two-stage amplifier with cascode compensation, unity gain wired at the top; drawn |
+| miller_buffer | vdd vss inp inn out ibias en | output buffer, folded-cascode first stage and nfet output stage with Miller compensation, unity gain wired at the top; drawn |
 | ref_buffer | vdd vss inp inn out ibias en | reference buffer, miller_buffer's topology with its second stage sized for the two vref gates; drawn |
 
 | Pin | Use |

@@ -13,7 +13,7 @@ gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on
  iref 10 uA, en, tune0..3 ─▶ tuning DAC and bias ─▶ ibref, ibout
 ```
 
-The core is a two-integrator-loop biquad of four level-shifter-mirror OTAs (ota_ls) and two MIM capacitors (C1, 6 units, and C2, 37 units, of 16.8 um). OTA1 and OTA2 sit in parallel on vin and vo and charge C1 at node vx, OTA4 damps vx, and OTA3 integrates vx onto C2 at vo. The sixteen tail units of the OTAs copy one diode, which the tuning DAC feeds with a fixed base current plus a binary-weighted part, so every OTA's gm follows the code. Two unity-gain two-stage buffers with cascode compensation drive the 1 pF load and the core's mid-rail reference.
+The core is a two-integrator-loop biquad of four level-shifter-mirror OTAs (ota_ls) and two MIM capacitors (C1, 6 units, and C2, 37 units, of 16.8 um). OTA1 and OTA2 sit in parallel on vin and vo and charge C1 at node vx, OTA4 damps vx, and OTA3 integrates vx onto C2 at vo. The sixteen tail units of the OTAs copy one diode, which the tuning DAC feeds with a fixed base current plus a binary-weighted part, so every OTA's gm follows the code. Two unity-gain two-stage Miller buffers drive the 1 pF load and the core's mid-rail reference. The output buffer folds its input pair into an nfet mirror that drives an nfet output device against a pfet load whose gate is held to vdd, so the supply reaches vout only through the load's drain capacitance. The reference buffer keeps cascode compensation with a small second stage sized for the two vref gates.
 
 ## Pins
 
@@ -137,7 +137,7 @@ Every analog block is drawn and signed off alone on its extraction: the core, th
 |---|---|---|---|
 | biquad_core | 147,306 um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
 | tune_dac | 14,792 um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
-| miller_buffer | 9,626 um² | signoff/buffer.toml | common-centroid input pair, interdigitated mirror load, the filter resistor as a serpentine, MIM capacitors, a guard ring |
+| miller_buffer | 9,626 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, four filter and nulling resistors as serpentines, MIM capacitors in one tier, a guard ring |
 | ref_buffer | 16,461 um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file |
 
 Each layout is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS (the run of the results table).
