@@ -13,8 +13,8 @@ Iref iref 0 10u
 .include benches/best_code.inc
 
 .control
-* four whole periods after 20 us, the step held fine enough for -60 dBc harmonics
-tran 2n 60u 20u 5n
+* two whole periods after 6 us; 50 ns steps give 20 points a period of the tenth harmonic
+tran 50n 26u 5u 50n
 set wr_singlescale
 set wr_vecnames
 wrdata thd_vout.txt v(vout)

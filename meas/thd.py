@@ -13,6 +13,7 @@ if __package__ in (None, ""):
 from meas.waveform import WaveformError, read_wrdata
 
 SAMPLES_PER_PERIOD = 512
+POINTS_PER_HARMONIC_PERIOD = 8
 
 
 def harmonics(time, value, f0, count=10):
@@ -30,6 +31,16 @@ def harmonics(time, value, f0, count=10):
 
     points = periods * SAMPLES_PER_PERIOD
     start = time[-1] - periods / f0
+
+    # A record coarser than this loses the highest harmonic in the resampling.
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    largest_step = float(np.max(np.diff(time[first:])))
+    step_limit = 1 / (POINTS_PER_HARMONIC_PERIOD * count * f0)
+    if largest_step > step_limit * (1 + 1e-6):
+        raise WaveformError(
+            f"time step of {largest_step * 1e9:.4g} ns is too coarse for harmonic {count} of {f0:g} Hz "
+            f"(at most {step_limit * 1e9:.4g} ns)")
+
     grid = start + np.arange(points) * (periods / f0) / points
     even = np.interp(grid, time, value)
 

@@ -65,7 +65,37 @@ def test_partial_periods_at_the_start_are_dropped():
     assert thd_db(time, value, F0) == pytest.approx(-40.0, abs=0.05)
 
 
+def test_bench_step_of_50ns_reads_the_known_answer():
+    time, value = tone(h2=0.01, h3=0.005, periods=2.1, points=421)
+    assert time[1] - time[0] == pytest.approx(50e-9)
+    expected = 20 * math.log10(math.hypot(0.01, 0.005))
+    assert thd_db(time, value, F0) == pytest.approx(expected, abs=0.05)
+
+
+def test_step_at_the_limit_is_accepted():
+    time, value = tone(h2=0.01, periods=2, points=161)
+    assert time[1] - time[0] == pytest.approx(125e-9)
+    assert thd_db(time, value, F0) == pytest.approx(-40.0, abs=0.1)
+
+
 # bad input
+def test_too_coarse_step_fails():
+    with pytest.raises(WaveformError, match="too coarse"):
+        thd_db(*tone(h2=0.01, periods=4, points=201), F0)
+
+
+def test_one_wide_gap_fails():
+    time, value = tone(h2=0.01, periods=4, points=4001)
+    keep = (time < 30e-6) | (time > 30.3e-6)
+    with pytest.raises(WaveformError, match="too coarse"):
+        thd_db(time[keep], value[keep], F0)
+
+
+def test_fewer_harmonics_allow_a_coarser_step():
+    time, value = tone(h2=0.01, periods=4, points=201)
+    assert thd_db(time, value, F0, count=3) == pytest.approx(-40.0, abs=0.1)
+
+
 def test_wrong_fundamental_finds_no_tone():
     with pytest.raises(WaveformError, match="no tone"):
         thd_db(*tone(h2=0.01), 50e3)
