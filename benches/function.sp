@@ -11,20 +11,20 @@ Vmid vmid_drive 0 0.6
 Iref iref 0 10u
 
 .control
-* passband tone, two periods after 5 us
+* passband tone, two periods after 2 us, 125 points a period
 alterparam code = 8
 alterparam freq = 400k
 reset
-tran 5n 10u 5u 5n
+tran 20n 7u 2u 20n
 meas tran pass_max max v(vout)
 meas tran pass_min min v(vout)
 let pass_pp = pass_max - pass_min
 set pass_level = "$&pass_pp"
 
-* stopband tone, ten periods after 5 us
+* stopband tone, ten periods after 2 us, 50 points a period
 alterparam freq = 20Meg
 reset
-tran 0.2n 5.5u 5u 0.2n
+tran 1n 2.5u 2u 1n
 meas tran stop_max max v(vout)
 meas tran stop_min min v(vout)
 let stop_pp = stop_max - stop_min
