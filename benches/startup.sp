@@ -14,13 +14,14 @@ Iref iref 0 dc 10u pwl(0 0 {tramp} 10u)
 .include benches/best_code.inc
 
 .control
-tran 20n 40u
-meas tran final avg v(vout) from=35u to=40u
+* the output is flat to 7 digits from 25 us on, so the last 5 us give its final value
+tran 20n 30u
+meas tran final avg v(vout) from=25u to=30u
 let band = 0.01*final
 let error = abs(v(vout) - final) - band
 meas tran settle when error=0 cross=last
 let settle_us = settle*1e6
-meas tran supply avg i(vdd) from=35u to=40u
+meas tran supply avg i(vdd) from=25u to=30u
 let idd_ua = -supply*1e6
 echo "settle_us = $&settle_us"
 echo "idd_ua = $&idd_ua"
