@@ -2,15 +2,29 @@
 * nearest 4 MHz, and leaves the circuit set to it.
 * The deck names its sources Vin and Vdd and its code drivers Etune0 to Etune3, as the fixture does.
 * Leaves in the const plot: fcs (16 cutoffs, Hz), best, fc_best, step_pct.
+
+* Without a guess at the buffers' first-stage outputs Newton never converges on the whole
+* filter and each operating point takes about 1300 iterations of gmin stepping, most of the
+* search. With these guesses it takes 20 to 30 at all five corners. The first-stage outputs
+* rest between 0.32 V (sf_cold) and 0.79 V (ff_cold), and 0.40 to 0.45 V suits every corner.
+.nodeset v(xdut.xout.first)=0.4 v(xdut.xref.first)=0.4
+.nodeset v(vout)=0.6 v(xdut.vo)=0.6 v(xdut.vref)=0.6 v(xdut.xcore.vx)=0.6
+.nodeset v(xdut.itune)=0.57 v(xdut.ibref)=0.6 v(xdut.ibout)=0.6
+
 .control
 set target_fc = 4e6
 setplot const
 let fcs = vector(16)
 
-* Each code costs one operating point, which is most of the search, so the codes are
-* set on the drivers' gains rather than by alterparam, which needs a reset each time.
-* The direct Newton attempt never converges on this circuit, so it is skipped for the search.
-option noopiter
+* The codes are set on the drivers' gains, because alterparam needs a reset each time.
+* A direct Newton solution stops within reltol of the one that gmin stepping reaches, which
+* moves the cutoffs by up to 0.3 %, so the search tightens reltol and restores the deck's after.
+if $?reltol
+  set search_reltol = $reltol
+else
+  set search_reltol = 1e-3
+end
+option reltol = 1e-6
 alter @vin[acmag] = 1
 alter @vdd[acmag] = 0
 let k = 0
@@ -41,7 +55,7 @@ while k < 16
   let fcs[k] = $search_fcv
   let k = k + 1
 end
-option noopiter = 0
+option reltol = $search_reltol
 
 * nearest cutoff
 let best = 0
