@@ -12,6 +12,8 @@ Iref iref 0 10u
 .include benches/best_code.inc
 
 .control
+* tight reltol as in the search, so the Newton solution from the nodesets is the settled one
+option reltol = 1e-6
 ac dec 100 1k 100Meg
 meas ac g1k find vdb(vout) at=1.2k
 meas ac gmax max vdb(vout) from=1.2k to=100Meg
