@@ -14,7 +14,7 @@ Iref iref 0 dc 10u pwl(0 0 {tramp} 10u)
 .include benches/best_code.inc
 
 .control
-* the output is flat to 7 digits from 25 us on, so the last 5 us give its final value
+* final value from the last 5 us; the old 35 to 40 us window gave the same to 5 digits
 tran 20n 30u
 meas tran final avg v(vout) from=25u to=30u
 let band = 0.01*final
