@@ -13,8 +13,9 @@ Iref iref 0 10u
 .include benches/best_code.inc
 
 .control
-* two whole periods after 6 us; 50 ns steps give 20 points a period of the tenth harmonic
-tran 50n 26u 5u 50n
+* four whole periods after 10 us, as the model sweeps run the same tone; 50 ns steps give
+* 20 points a period of the tenth harmonic
+tran 50n 50u 10u 50n
 set wr_singlescale
 set wr_vecnames
 wrdata thd_vout.txt v(vout)

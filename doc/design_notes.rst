@@ -702,3 +702,98 @@ On the extracted buffer the phase margin is now 67 degrees at fs hot and at
 least 105 degrees at the five corners, the gain margin 14.9 to 18.6 dB and the
 peaking below 0 dB, and the whole filter's ``pm_ref_buffer`` is 66 degrees at
 fs hot. The supply current at tt is 366 uA.
+
+Bench cost
+----------
+
+A whole ``signoff run signoff/biquad.toml`` spent most of its CPU time in the
+``thd`` transient, in the code search that six benches include
+(``benches/best_code.inc``) and in the 20 MHz tone of ``function``. Each bench
+now simulates only what its figure needs.
+
+The search needs the cutoff of all 16 codes, and its cost was the operating
+point behind each code's AC sweep, not the sweep. From its own initial guess
+Newton never converged on the whole filter, so each operating point took about
+1300 iterations of gmin stepping (1.6 s at tt), while the 200 AC points took
+0.1 s. The trouble is the first-stage output of each buffer, a high-impedance
+node inside a unity-gain loop. With nodesets on the two first-stage outputs
+(0.4 V) and on the top-level nets (0.57 to 0.6 V), Newton converges directly in
+20 to 30 iterations at all five corners and at codes 0 and 15. The first-stage
+outputs rest between 0.32 V (sf_cold) and 0.79 V (ff_cold), and any guess from
+0.40 to 0.45 V converges everywhere, while 0.48 V or more falls back to gmin
+stepping at sf_cold. A fallback costs time only, never a wrong answer.
+
+A direct Newton solution stops within reltol of the exact one. At the default
+reltol of 1e-3 that moved the cutoffs at tt by 0.34 %, so the search runs at a
+reltol of 1e-6, restores the deck's own value afterwards, and ``tune`` and
+``stopband`` keep 1e-6 for their own AC sweep and operating point. AC results
+do not depend on reltol otherwise. The codes are set on the gains of Etune0 to
+Etune3, because ``alterparam`` needs a reset for each code. Each code's
+crossing is read from one linear sweep of 97 points from 1 kHz to 12 MHz
+(125 kHz steps). The crossings lie between 2.28 MHz (ss_hot, code 0) and
+6.85 MHz (ff_cold, code 15), and 125 kHz steps read a second-order crossing
+within 0.1 % of a fine sweep. A code without a crossing in the sweep stops the
+run with an error, so no code is ever chosen from a missing cutoff.
+``tests/test_best_code.py`` runs the search on an RC low-pass of known
+cutoffs.
+
+The transients now follow their tones:
+
+============  ===============================  ===============================
+Bench         Before                           Now
+============  ===============================  ===============================
+thd           2 ns steps (5 ns largest),       50 ns steps, 4 periods after
+              3 periods after 20 us            10 us (20 points a period of
+                                               the tenth harmonic)
+function      400 kHz at 5 ns after 5 us,      400 kHz at 20 ns after 2 us,
+              20 MHz at 0.2 ns after 5 us      20 MHz at 1 ns after 2 us
+startup       40 us, final value 35 to 40 us   30 us, final value 25 to 30 us
+============  ===============================  ===============================
+
+``meas/thd.py`` now refuses a record whose largest time step is coarser than
+1/8 of a period of the highest harmonic it counts (125 ns for ten harmonics of
+100 kHz). The stopband tone of ``function`` reads 0.09 to 0.22 dB less
+rejection at 1 ns than at 0.2 ns, which is within 0.5 dB at all three corners
+below.
+
+The figures below are on the extracted blocks, from
+``signoff sim signoff/biquad.toml BENCH --corner CORNER --samples 0 -j 1``,
+before at commit d39e273 and after at the commit that adds this section. CPU
+time is the user time at tt on the shared machine, so it varies by about
+10 %. ``thd`` at tt holds two runs (100 and 200 mVpp). The best code is the
+same in every run (6 at tt, 11 at ss_hot, 6 at fs_cold).
+
+=========  =====================  ================  ================  ================  ===============
+Bench      Figure                 tt                ss_hot            fs_cold           CPU s at tt
+=========  =====================  ================  ================  ================  ===============
+tune       fc_mhz                 3.9729 / 3.9727   3.9392 / 3.9398   4.0063 / 4.0070   50.1 / 13.0
+tune       step_pct               7.360 / 7.337     7.215 / 7.214     7.340 / 7.375
+tune       q                      0.7363 / 0.7363   0.7210 / 0.7210   0.7386 / 0.7386
+tune       offset_mv              0.7419 / 0.7418   0.1183 / 0.1183   0.7442 / 0.7442
+thd        thd_db, 100 mVpp       -65.98 / -65.98   -64.09 / -64.08   -56.46 / -56.46   178.2 / 27.2
+thd        thd_db, 200 mVpp       -56.55 / -56.55   -55.13 / -55.13   -48.09 / -48.10
+function   rejection_db           40.25 / 40.12     45.27 / 45.18     41.13 / 40.91     115.5 / 23.1
+psrr       psrr_100k_db           51.67 / 51.65     49.11 / 49.11     51.21 / 51.21     43.8 / 12.5
+psrr       psrr_1m_db             42.95 / 42.93     40.89 / 40.89     42.38 / 42.38
+noise      noise_uv               130.27 / 130.27   144.86 / 144.86   119.65 / 119.65   47.1 / 11.7
+stopband   attenuation_db         46.60 / 46.60     49.60 / 49.60     47.06 / 47.06     44.9 / 12.2
+startup    settle_us              12.198 / 12.198   12.893 / 12.893   11.437 / 11.437   51.0 / 17.5
+=========  =====================  ================  ================  ================  ===============
+
+DC gain and peaking at the best code are unchanged to four digits at every
+corner. ``psrr`` runs its own AC at the deck's reltol, which explains its
+0.02 dB at tt. Over two mismatch samples at tt (``--samples 2``) the cutoff
+moved by at most 0.05 % and the output offset not at all.
+
+Counted over the runs of a whole ``signoff run signoff/biquad.toml`` (five
+corners, ten mismatch samples where a row asks for them, and the 200 mVpp
+variant of ``thd``), the benches above fall from about 96 to about 21
+CPU-minutes: ``thd`` (30 runs) from 44 to 7, ``tune`` (25) from 19 to 5,
+``function`` (5) from 11 to 2, ``psrr`` (15) from 10 to 3, and ``noise``,
+``stopband`` and ``startup`` (5 each) from about 4 each to 1 each.
+
+The planted fault ``ota_tail_open`` still runs the ``model`` bench at five
+corners. It changes ota_ls alone, which only ``ota`` and ``model`` simulate,
+and the one ``ota`` row that a clean tree passes and that gates
+(``ota_supply``) reads 0.26 to 0.46 mV/V with the fault against a limit of
+2.5 mV/V.
