@@ -28,8 +28,9 @@ CHECK_TONES_HZ = (1e6, 2e6)
 THD_HARMONICS = 10
 TONE_HARMONICS = 5
 
-# below 1 MHz as in benches/thd.sp, four whole periods after 20 us; from 1 MHz as in benches/large_signal.sp
-SLOW_TRAN = "2n {stop:g}u 20u 5n"
+# below 1 MHz as in benches/thd.sp, four whole periods after 10 us at 200 steps a period;
+# from 1 MHz as in benches/large_signal.sp
+SLOW_TRAN = "{step:g}n {stop:g}u 10u {step:g}n"
 FAST_TRAN = "0.5n 14u 10u 0.5n"
 
 CUTOFF_FIELDS = ["filter", "code", "fc_hz", "error"]
@@ -83,7 +84,7 @@ def transient(freq):
     if freq <= 0:
         raise SweepError("tone frequency must be positive")
     if freq < 1e6:
-        return SLOW_TRAN.format(stop=round(20 + 4e6 / freq, 6))
+        return SLOW_TRAN.format(step=round(1e9 / (200 * freq), 6), stop=round(10 + 4e6 / freq, 6))
     return FAST_TRAN
 
 
