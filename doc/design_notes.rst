@@ -766,6 +766,15 @@ the schematic then gives 31.9 to 33.4 dB from 1 MHz to 1 GHz (vo 32.9 to
 ref_buffer keeps its design: vref still passes the supply near 40 MHz (6.8 to
 9.6 dB), but vo's band-pass from vref and the core's own rejection hold vo above
 30 dB, so the filter's figure does not need it.
+
+Drawn and extracted, in the clean-clone run of 36d1a27 (``signoff run`` on the
+buffer and biquad configurations), the buffer alone keeps 29.8 to 30.6 dB from
+1 MHz to 1 GHz, a phase margin of 61 to 69 degrees, a gain margin of 12.0 to
+14.3 dB and 48 uV of noise at ss_hot. The whole filter keeps 29.7 to 30.4 dB
+from 1 MHz to 1 GHz (vo 30.6 to 31.4 dB), 54 to 63 dB at 100 kHz, 70 to 80 uV
+of noise and 397 uA at tt. The extraction costs the buffer about 4 dB of its band
+figure against the schematic (34.0 to 35.5 dB); we have not split that loss by net.
+
 Bench cost
 ----------
 
@@ -860,3 +869,10 @@ corners. It changes ota_ls alone, which only ``ota`` and ``model`` simulate,
 and the one ``ota`` row that a clean tree passes and that gates
 (``ota_supply``) reads 0.26 to 0.46 mV/V with the fault against a limit of
 2.5 mV/V.
+
+The clean-clone run of 36d1a27, with the redesigned output buffer, took 17
+minutes on eight cores and 83 CPU-minutes in all (.ci/run's own figures). The
+five configurations took 77.5 of them, the biquad configuration 75.3 (against
+131 for the five before), and ``make`` and pytest the rest. The ``model``
+bench is now the largest single cost, about 2.5 CPU-minutes a corner, run
+once for its row and once for the fault.

@@ -6,7 +6,8 @@ specification, the plan and the kit's device cards. A second reading of the
 fixed plan added two cases (R2-1 and R2-2), and a review of the first cut, with
 its whole ``signoff run`` repeated and the supply ripple probed on every inner
 node, added R1 to R13. A review of the built filter, with the whole filter
-swept to 1 GHz, added R3-1 to R3-10. Every case below was worked through with numbers. The table gives the failing case, its severity, the fix taken
+swept to 1 GHz, added R3-1 to R3-10. A review of the drawn blocks, with the supply
+rejection swept to 1 GHz and the output buffer probed, added R5-1 to R5-10. Every case below was worked through with numbers. The table gives the failing case, its severity, the fix taken
 into the design and the run that covers it. A run marked *not built yet* does
 not exist in the project, and its case stays open on ``signoff/pending``. Figures
 quoted are from ``signoff run`` on the configuration named, and say whether
@@ -299,3 +300,92 @@ they come from the schematic or the extraction.
      - The stopband row will also run on the top configuration, with vin and
        vout at opposite ends of the analog edge. Not built yet.
      - Not built yet (``signoff/pending``, top).
+   * - R5-1
+     - Swept to 1 GHz, the drawn filter rejected the supply by 17 to 21 dB from
+       1 to 10 MHz and only 3.4 to 7.1 dB from 10 MHz to 1 GHz. The output
+       buffer's pfet output device had its source on vdd, and above the loop's
+       crossover its gate no longer followed it.
+     - serious
+     - The psrr bench sweeps to 1 GHz and prints the least rejection from
+       1 MHz of vout, vo and vref, with an own row of at least 20 dB on vout
+       (``psrr_wide``). The output buffer was redesigned after probing its
+       supply paths (design notes): a folded-cascode first stage, an nfet
+       output device against a pfet load whose gate is held to vdd, and
+       Miller compensation between two nodes that do not follow the supply.
+       In the clean-clone run of 36d1a27 the filter keeps 29.7 to 30.4 dB from 1 MHz to 1 GHz and 54 to 63 dB at 100 kHz (extracted), and the buffer alone 29.8 dB at worst.
+     - ``psrr_wide`` and ``psrr_wide_vo`` at five corners, ``buffer_psrr_wide``
+       on the buffer configuration.
+   * - R5-2
+     - The output buffer's degeneration raised the filter's noise from 95 to
+       145 uV at ss_hot.
+     - moderate
+     - The redesigned buffer has no resistor in series with its pair, which runs
+       at 20 uA a side, and its folding sources and mirror run at a 0.25 V
+       overdrive. The filter gives 70 to 80 uV (extracted, run of 36d1a27), the buffer alone 48 uV at ss_hot, most of it the pair and the nfet mirror.
+     - ``noise_budget`` (own, at most 100 uV) at five corners; the buffer
+       configuration's ``noise`` bench prints its largest contributors at
+       ss_hot.
+   * - R5-3
+     - The benches cost 131 CPU-minutes for five configurations.
+     - moderate
+     - The code search sets the code on the pin drivers' gains, starts every
+       operating point from guesses at the high-impedance nets and reads each
+       crossing from one short sweep, and every transient is cut to the tone
+       it measures, each change checked at tt, ss_hot and fs_cold (design
+       notes, bench cost). The run of 36d1a27 took 17 minutes and 83 CPU-minutes, the five configurations 77.5.
+     - .ci/run prints its wall and CPU time, and ``make signoff`` each
+       configuration's.
+   * - R5-4
+     - The drawn leaves take 188,000 um² against the 200,000 um² row of the
+       whole IP.
+     - moderate
+     - Not done here: the leaves are packed with the top cell. The redrawn
+       output buffer fills about 36 % of its box, against 27 % before.
+     - The area row of the top configuration, not built yet
+       (``signoff/pending``, top).
+   * - R5-5
+     - The results tables named a run of an older commit that ended SIGNOFF
+       FAIL.
+     - note
+     - The tables of the README and the datasheet come from the clean-clone
+       run of the commit that carries this change, named above each table.
+     - README, datasheet.
+   * - R5-6
+     - The ripples add at vout, so a buffer at exactly 20 dB would leave the
+       filter short of it.
+     - serious
+     - Budgeted by parts: the buffer alone at least 26 dB (own row), vo at
+       least 30 dB (own stretch row, printed). The buffer keeps 29.8 dB at worst and vo 30.6 dB, and the filter 29.7 dB (run of 36d1a27). The coupling from vdd
+       into vout is judged on the top cell's extraction, not built yet.
+     - ``buffer_psrr_wide``, ``psrr_wide_vo``; top (``signoff/pending``).
+   * - R5-7
+     - The buffer's benches fed ibias from an ideal source, hiding the DAC
+       device's drain capacitance.
+     - serious
+     - Every bench of the buffer configuration and the ``buffer`` bench bias
+       it through a copy of the DAC's reference diode, output device and
+       switch (benches/dac_bias.inc). In the buffer every copy of the bias
+       takes its gate from vbn, filtered to vss above about 2 MHz.
+     - pytest ``tests/test_buffer_bias.py`` holds the copy to tune_dac's
+       lines; the buffer configuration's rows.
+   * - R5-8
+     - Noise and gain margin pulled against each other in the old buffer's
+       first stage.
+     - serious
+     - With plain Miller compensation the gain margin no longer rests on the
+       cascode's gm, so the pair's current serves the noise alone. The buffer has a gain margin of 12.0 dB at worst and a phase margin of 61 degrees (run of 36d1a27), the supply current at tt is 397 uA against 366 uA before.
+     - ``buffer_gain_margin`` (own, at least 10 dB), ``buffer_pm``,
+       ``noise_budget``, ``supply_current``.
+   * - R5-9
+     - In the differential variant a differential supply row cannot fail
+       without mismatch.
+     - serious
+     - Planned for the variant: each output held to the single-ended row.
+     - Not built yet (``signoff/pending``, biquad_fd).
+   * - R5-10
+     - The top cell and the variant would take CI past 30 minutes.
+     - moderate
+     - Not mended beyond R5-3. The five configurations take 77.5 CPU-minutes and
+       about 14 minutes of wall time (run of 36d1a27), which leaves the top and
+       the variant about 120 CPU-minutes and 13 minutes within the aim.
+     - .ci/run's printed times, in each change that adds a configuration.

@@ -23,6 +23,8 @@ PNGS = {"magnitude": "magnitude_tt.png", "psrr": "psrr_vs_frequency.png", "noise
         "stopband": "stopband_vs_frequency.png"}
 STOPBAND = (50e6, 1e9)
 STOPBAND_MIN_DB = 40
+PSRR_WIDE_MIN_DB = 20
+PSRR_WIDE = (1e6, 1e9)
 
 
 class RunError(Exception):
@@ -166,8 +168,10 @@ def draw(curves, out_dir):
     axes.plot([100e3], [PSRR_MIN_DB], "k^", markersize=6, label=f"at least {PSRR_MIN_DB} dB at 100 kHz")
     axes.plot([1e6], [PSRR_MIN_DB], "^", markersize=6, markerfacecolor="none", markeredgecolor="k",
               label=f"{PSRR_MIN_DB} dB at 1 MHz, stretch")
-    axes.set_xlim(1e3, 10e6)
-    axes.set_ylim(bottom=min(min(psrr_db.min() for _, psrr_db in curves["psrr"].values()), PSRR_MIN_DB) - 10)
+    axes.plot(PSRR_WIDE, [PSRR_WIDE_MIN_DB] * 2, color="k", linewidth=1.2,
+              label=f"at least {PSRR_WIDE_MIN_DB} dB, 1 MHz to 1 GHz")
+    axes.set_xlim(1e3, 1e9)
+    axes.set_ylim(bottom=min(min(psrr_db.min() for _, psrr_db in curves["psrr"].values()), PSRR_WIDE_MIN_DB) - 10)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("supply rejection, vdd to vout (dB)")
     axes.set_title("Supply rejection, extracted")

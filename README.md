@@ -44,44 +44,47 @@ The datasheet for integrators is doc/datasheet.md: pins, operating conditions, t
 The table below is written by doc/results.py from the table.md that each signoff run leaves, and the datasheet holds the same table; the line above it names the run. "Extracted" means that every block the bench holds is the Magic extraction of its layout (capacitance only): the core, the tuning DAC and both buffers are drawn, while the top level is a schematic with Cmid and estimated wire loads (benches/wire_loads.inc) until the top cell is drawn. A row that names blocks says which are extracted and which are schematics, and "model against extracted" is the model filter against the transistor filter. The worst value over the corners that a row is judged at is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
 
 <!-- results begin: written by doc/results.py -->
-Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit a8fc9a5, made by .ci/run on a clean clone with an empty HOME on 2026-12-25 (45 minutes on eight cores). Every block that a bench holds is extracted unless the row says otherwise. That run's biquad verdict was SIGNOFF FAIL on one planted fault alone (ota_tail_open: the model bench could not name the core's inner node in the faulted extraction); the bench was mended after it, and core, dac, buffer and refbuf ended SIGNOFF PASS
+Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit 36d1a27, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (17 minutes on eight cores and 83 CPU-minutes in all, of which the five configurations took 77.5). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 40.245 dB | tt | extracted | met |
-| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 35.258 dB | ff_cold | extracted | met |
-| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.0847 MHz | ff_cold | extracted | met |
-| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.4088 % | ff_cold | extracted | met |
-| dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.014851 dB | ss_hot | extracted | met |
-| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.044223 dB | ff_cold | extracted | met |
-| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 49.112 dB | ss_hot | extracted | met |
-| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 40.891 dB | ss_hot | extracted | met (stretch) |
-| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -56.457 dBc | fs_cold | extracted | met |
-| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.093 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
-| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 144.86 uV | ss_hot | extracted | met |
+| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 39.175 dB | tt | extracted | met |
+| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 34.716 dB | ff_cold | extracted | met |
+| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.0947 MHz | sf_cold | extracted | met |
+| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.4924 % | ff_cold | extracted | met |
+| dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.018132 dB | ss_hot | extracted | met |
+| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.047903 dB | ff_cold | extracted | met |
+| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 54.027 dB | fs_cold | extracted | met |
+| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 45.811 dB | fs_cold | extracted | met (stretch) |
+| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -58.671 dBc | fs_cold | extracted | met |
+| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.121 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
+| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 79.59 uV | ss_hot | extracted | met |
 | pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 104.86 deg | fs_cold | extracted | met |
-| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 63.536 deg | ff_cold | extracted | met |
-| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.893 us | ss_hot | extracted | met |
-| supply_current: Supply current at the best code | at most 600 uA | 366.46 uA | tt | extracted | met |
-| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 1.954 % | fs_cold | model against extracted | met |
-| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 4.0926 MHz | tt sample 1 | extracted | met |
-| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.03638 dB | tt sample 5 | extracted | met |
-| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.016175 dB | tt sample 5 | extracted | met |
-| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 47.751 dB | tt sample 3 | extracted | met |
-| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -56.984 dBc | tt sample 3 | extracted | met |
-| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 43.136 dB | ff_cold | extracted | met |
-| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.8813 % | tt sample 5 | extracted | met |
-| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.72098 | ss_hot | extracted | met |
-| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.05264 dB | ff_cold sample 6 | extracted | met |
-| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -46.939 dBc | fs_cold sample 3 | extracted | met |
+| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 61.663 deg | ff_cold | extracted | met |
+| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.896 us | ss_hot | extracted | met |
+| supply_current: Supply current at the best code | at most 600 uA | 396.77 uA | tt | extracted | met |
+| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 1.915 % | fs_cold | model against extracted | met |
+| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 3.9105 MHz | tt sample 9 | extracted | met |
+| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.044498 dB | tt sample 7 | extracted | met |
+| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.02613 dB | tt sample 5 | extracted | met |
+| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 51.466 dB | tt sample 4 | extracted | met |
+| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -59.809 dBc | tt sample 2 | extracted | met |
+| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 42.619 dB | ff_cold | extracted | met |
+| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.8972 % | tt sample 5 | extracted | met |
+| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.75508 | ff_cold | extracted | met |
+| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.056918 dB | ff_cold sample 6 | extracted | met |
+| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -47.834 dBc | fs_cold sample 2 | extracted | met |
 | pair_vgs: Input pair VGS at the 0.6 V common mode, code 8, fs_cold | at most 0.4 V | 0.50557 V | fs_cold | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 0.506 V at fs_cold against 0.40 V; a shorter pair gains nothing, a doubled pair 25 mV and a fifth less tail current 10 mV (three attempts in the design notes); THD at fs_cold with mismatch is met |
-| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 49.112 dB | ss_hot | extracted | met (stretch) |
-| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.92 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.9 mV at 3 sigma over ten samples at tt (stretch, at most 10; 13.1 mV before the tail capacitors and the redrawn buffers, which meet the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
-| powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01608 uA | fs_cold | extracted | met |
-| powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.8991 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
-| powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.25663 uA | ff_cold temp=70 | extracted | met |
-| supply_code15: Supply current at code 15, the highest | at most 600 uA | 441.91 uA | tt | extracted | met (stretch) |
-| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 48.718 dB | ss_hot | extracted | met |
+| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 54.027 dB | fs_cold | extracted | met (stretch) |
+| psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code | at least 20 dB | 29.668 dB | fs_cold | extracted | met |
+| psrr_wide_vo: Least supply rejection from vdd to vo, 1 MHz to 1 GHz, the core's share of the output's budget | at least 30 dB | 30.601 dB | fs_cold | extracted | met (stretch) |
+| noise_budget: Integrated output noise, 10 kHz to 10 MHz, within the filter's own budget | at most 100 uV | 79.59 uV | ss_hot | extracted | met |
+| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.52 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.9 mV at 3 sigma over ten samples at tt (stretch, at most 10; 13.1 mV before the tail capacitors and the redrawn buffers, which meet the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
+| powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01708 uA | fs_cold | extracted | met |
+| powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.94756 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
+| powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.27115 uA | ff_cold temp=70 | extracted | met |
+| supply_code15: Supply current at code 15, the highest | at most 600 uA | 472.24 uA | tt | extracted | met (stretch) |
+| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 55.079 dB | fs_cold | extracted | met |
 | ota_supply: OTA input-referred supply sensitivity at 100 kHz, code 8 | at most 2.5 mV/V | 0.29448 mV/V | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met |
 | ota_gain: OTA DC gain, gm times output resistance, code 8 | at least 52 dB | 47.35 dB | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
 | ota_phase_lag: Phase lag of the OTA transconductance at 4 MHz, code 8 | at most 8 deg | 9.9236 deg | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
@@ -91,9 +94,12 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 | ota_offset: OTA output offset current with no mismatch, code 8 | at least -50, at most 50 nA | 48.802 nA | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met (stretch) |
 | ota_offset_mismatch: Sigma of one OTA's input-referred offset, with mismatch, code 8 | at most 0.45 mV | 1.3277 mV | tt, sigma of 10 samples | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 1.33 mV sigma of one OTA's input offset at tt with the fixed seeds (0.90 mV before the tail capacitors moved the device order; 2.06 mV over 100 samples) against 0.45 mV; five attempts in the design notes (attempts on the OTA's random offset) reach 0.51 mV at best, with every device at four times its area and 19.5 to 22 degrees of lag at 4 MHz; the pfet mirrors carry 62 % of the variance and their poles set the lag |
 | ota_alone_vs_core: gm of ota_ls alone against the OTAs in the drawn core, code 8 | at most 2 % | 0.629 % | fs_cold | schematic against extracted | met |
-| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.10647 dB | ff_cold | extracted | met |
+| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.097563 dB | ff_cold | extracted | met |
 | dac_step: Largest step of itune between adjacent codes, extracted DAC into the tail diode | at most 8 % | 7.7741 % | sf_cold | extracted | met |
-| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 63.08 deg | ff_cold | extracted | met |
+| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 61.221 deg | ff_cold | extracted | met |
+| buffer_psrr_wide: Least supply rejection of the buffer in unity gain, 1 MHz to 1 GHz, with 1 pF, its vout wiring and the DAC's bias copy | at least 26 dB | 29.839 dB | ss_hot | extracted | met |
+| buffer_gain_margin: Gain margin of the buffer's loop with 1 pF, its vout wiring and the DAC's bias copy | at least 10 dB | 11.969 dB | ff_cold | extracted | met |
+| buffer_noise: Output noise of the buffer in unity gain, 10 kHz to 10 MHz, with the DAC's bias copy | at most 60 uV | 48.419 uV | ss_hot | extracted | met (stretch) |
 | refbuf_pm: Phase margin of the extracted reference buffer with the vref gates of OTA3 and OTA4 and its vref wiring | at least 55 deg | 104.74 deg | fs_cold | extracted | met |
 | refbuf_peaking: Closed-loop peaking from the buffer's input to vref, 1 MHz to 1 GHz, with the vref gates of OTA3 and OTA4 and its vref wiring | at most 1 dB | -0.14533 dB | sf_cold | extracted | met |
 | refbuf_gain_margin: Gain margin of the reference buffer's loop with the vref gates of OTA3 and OTA4 and its vref wiring | at least 10 dB | 14.919 dB | sf_cold | extracted | met |
@@ -101,7 +107,7 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 
 The rows that the specification marks as extracted (cutoff, DC gain, peaking, supply rejection at 100 kHz, noise) run on the extracted blocks, as every bench that holds a drawn block does. ota_offset_mismatch reads 1.33 mV with the fixed seeds of this run and 2.06 mV over 100 samples, so σ is near 2 mV. The `ota` bench also prints the plan's own stretch targets for one OTA at code 8, of which the gain, the phase lag at 4 MHz, gm at code 15 and the gm ratio are missed (signoff/pending).
 
-The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at fs_cold, so four codes are spare at the slow end and three at the fast end. The supply current at tt is 366 uA at the best code (432 uA before ref_buffer had its own second stage) and 442 uA at code 15. The stopband keeps at least 43.1 dB from 50 MHz to 1 GHz (ff_cold), and the output noise rose from 95 to 145 uV at ss_hot with the output buffer's degeneration (design notes).
+The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at fs_cold, so four codes are spare at the slow end and three at the fast end. The supply current at tt is 397 uA at the best code (366 uA before the output buffer was redesigned for supply rejection) and 472 uA at code 15. The supply rejection from vdd to vout stays at least 29.7 dB from 1 MHz to 1 GHz at every corner (fs_cold), least near 5 MHz, where vo takes vref's ripple through the core's band-pass; the output buffer alone keeps 29.8 dB and was at 2.3 dB before. The output noise is 70 to 80 uV (145 uV before), and the stopband keeps at least 42.6 dB from 50 MHz to 1 GHz (ff_cold).
 
 ![Cutoff against tuning code](doc/cutoff_vs_code.png)
 
@@ -113,10 +119,10 @@ Every analog block is drawn by its own script and signed off alone on its extrac
 |---|---|---|---|
 | biquad_core | 147,306 um² | signoff/core.toml | doc/biquad_core_layout.png |
 | tune_dac | 14,792 um² | signoff/dac.toml | doc/tune_dac_layout.png |
-| miller_buffer | 9,626 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
+| miller_buffer | 10,437 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
 | ref_buffer | 16,461 um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |
 
-The four OTAs of the core form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring with its bypass and tail capacitors beside it. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs, and C1 and C2 share one array of 16.8 um units in a ring of dummies. The DAC's 28 unit sources sit in one common-centroid array, and both buffers have common-centroid pairs and interdigitated mirror loads.
+The four OTAs of the core form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring with its bypass and tail capacitors beside it. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs, and C1 and C2 share one array of 16.8 um units in a ring of dummies. The DAC's 28 unit sources sit in one common-centroid array, the output buffer's input pair, folding sources and nfet mirror are interleaved about a common centroid, and the reference buffer has a common-centroid pair and an interdigitated mirror load.
 
 ![Core layout](doc/biquad_core_layout.png)
 
@@ -149,4 +155,4 @@ The machine's ngspice 45, OpenVAF, Magic, netgen and the sky130A kit under `$PDK
 
 signoff/pending lists every row that is still unmet, with its best figure and reason, and `make pending` prints it.
 
-doc/design_review.rst holds the review of the plan, of the first cut and of the built filter with the run that covers each case, and doc/design_notes.rst each design failure met so far with its cause and fix.
+doc/design_review.rst holds the review of the plan, of the first cut, of the built filter and of the drawn blocks with the run that covers each case, and doc/design_notes.rst each design failure met so far with its cause and fix.

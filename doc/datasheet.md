@@ -41,7 +41,7 @@ The core is a two-integrator-loop biquad of four level-shifter-mirror OTAs (ota_
 
 ## Disabled state
 
-With en low the tuning DAC stops every bias current: the OTA tails are held at vss, both buffers are off and vout is not driven. The supply current is then below 1 uA besides the 10 uA of iref, up to 0.90 uA at fs, 70 °C and 1.3 V (rows powerdown, powerdown_hot and powerdown_fs_hot). After en rises with the supply, vout settles within 1 % in 20 us (row startup).
+With en low the tuning DAC stops every bias current: the OTA tails are held at vss, both buffers are off and vout is not driven. The supply current is then below 1 uA besides the 10 uA of iref, up to 0.95 uA at fs, 70 °C and 1.3 V (rows powerdown, powerdown_hot and powerdown_fs_hot). After en rises with the supply, vout settles within 1 % in 20 us (row startup).
 
 ## Tuning
 
@@ -56,44 +56,47 @@ The integrator gm and so the cutoff rise by about 7 % a code. An integrator pick
 Every row of the specification and every row of the project's own is listed with its limit, its worst figure over the corners it is judged at, that corner, and what simulated it. "Extracted" means the Magic extraction (capacitance only) of every block the bench holds: the core, the tuning DAC and both buffers, with the top level as a schematic with Cmid and estimated wire loads. A row that names blocks says which are extracted and which are schematics. "Model against extracted" is the Verilog-A model filter against the extracted transistors. Mismatch rows run 10 fixed-seed samples. Stretch rows gate nothing. A row still unmet is shown as missed with its reason from signoff/pending.
 
 <!-- results begin: written by doc/results.py -->
-Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit a8fc9a5, made by .ci/run on a clean clone with an empty HOME on 2026-12-25 (45 minutes on eight cores). Every block that a bench holds is extracted unless the row says otherwise. That run's biquad verdict was SIGNOFF FAIL on one planted fault alone (ota_tail_open: the model bench could not name the core's inner node in the faulted extraction); the bench was mended after it, and core, dac, buffer and refbuf ended SIGNOFF PASS
+Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit 36d1a27, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (17 minutes on eight cores and 83 CPU-minutes in all, of which the five configurations took 77.5). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 40.245 dB | tt | extracted | met |
-| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 35.258 dB | ff_cold | extracted | met |
-| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.0847 MHz | ff_cold | extracted | met |
-| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.4088 % | ff_cold | extracted | met |
-| dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.014851 dB | ss_hot | extracted | met |
-| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.044223 dB | ff_cold | extracted | met |
-| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 49.112 dB | ss_hot | extracted | met |
-| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 40.891 dB | ss_hot | extracted | met (stretch) |
-| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -56.457 dBc | fs_cold | extracted | met |
-| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.093 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
-| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 144.86 uV | ss_hot | extracted | met |
+| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 39.175 dB | tt | extracted | met |
+| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 34.716 dB | ff_cold | extracted | met |
+| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.0947 MHz | sf_cold | extracted | met |
+| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.4924 % | ff_cold | extracted | met |
+| dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.018132 dB | ss_hot | extracted | met |
+| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.047903 dB | ff_cold | extracted | met |
+| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 54.027 dB | fs_cold | extracted | met |
+| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 45.811 dB | fs_cold | extracted | met (stretch) |
+| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -58.671 dBc | fs_cold | extracted | met |
+| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.121 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
+| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 79.59 uV | ss_hot | extracted | met |
 | pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 104.86 deg | fs_cold | extracted | met |
-| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 63.536 deg | ff_cold | extracted | met |
-| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.893 us | ss_hot | extracted | met |
-| supply_current: Supply current at the best code | at most 600 uA | 366.46 uA | tt | extracted | met |
-| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 1.954 % | fs_cold | model against extracted | met |
-| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 4.0926 MHz | tt sample 1 | extracted | met |
-| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.03638 dB | tt sample 5 | extracted | met |
-| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.016175 dB | tt sample 5 | extracted | met |
-| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 47.751 dB | tt sample 3 | extracted | met |
-| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -56.984 dBc | tt sample 3 | extracted | met |
-| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 43.136 dB | ff_cold | extracted | met |
-| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.8813 % | tt sample 5 | extracted | met |
-| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.72098 | ss_hot | extracted | met |
-| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.05264 dB | ff_cold sample 6 | extracted | met |
-| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -46.939 dBc | fs_cold sample 3 | extracted | met |
+| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 61.663 deg | ff_cold | extracted | met |
+| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.896 us | ss_hot | extracted | met |
+| supply_current: Supply current at the best code | at most 600 uA | 396.77 uA | tt | extracted | met |
+| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 1.915 % | fs_cold | model against extracted | met |
+| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 3.9105 MHz | tt sample 9 | extracted | met |
+| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.044498 dB | tt sample 7 | extracted | met |
+| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.02613 dB | tt sample 5 | extracted | met |
+| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 51.466 dB | tt sample 4 | extracted | met |
+| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -59.809 dBc | tt sample 2 | extracted | met |
+| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 42.619 dB | ff_cold | extracted | met |
+| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.8972 % | tt sample 5 | extracted | met |
+| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.75508 | ff_cold | extracted | met |
+| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.056918 dB | ff_cold sample 6 | extracted | met |
+| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -47.834 dBc | fs_cold sample 2 | extracted | met |
 | pair_vgs: Input pair VGS at the 0.6 V common mode, code 8, fs_cold | at most 0.4 V | 0.50557 V | fs_cold | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 0.506 V at fs_cold against 0.40 V; a shorter pair gains nothing, a doubled pair 25 mV and a fifth less tail current 10 mV (three attempts in the design notes); THD at fs_cold with mismatch is met |
-| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 49.112 dB | ss_hot | extracted | met (stretch) |
-| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.92 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.9 mV at 3 sigma over ten samples at tt (stretch, at most 10; 13.1 mV before the tail capacitors and the redrawn buffers, which meet the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
-| powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01608 uA | fs_cold | extracted | met |
-| powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.8991 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
-| powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.25663 uA | ff_cold temp=70 | extracted | met |
-| supply_code15: Supply current at code 15, the highest | at most 600 uA | 441.91 uA | tt | extracted | met (stretch) |
-| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 48.718 dB | ss_hot | extracted | met |
+| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 54.027 dB | fs_cold | extracted | met (stretch) |
+| psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code | at least 20 dB | 29.668 dB | fs_cold | extracted | met |
+| psrr_wide_vo: Least supply rejection from vdd to vo, 1 MHz to 1 GHz, the core's share of the output's budget | at least 30 dB | 30.601 dB | fs_cold | extracted | met (stretch) |
+| noise_budget: Integrated output noise, 10 kHz to 10 MHz, within the filter's own budget | at most 100 uV | 79.59 uV | ss_hot | extracted | met |
+| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.52 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.9 mV at 3 sigma over ten samples at tt (stretch, at most 10; 13.1 mV before the tail capacitors and the redrawn buffers, which meet the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
+| powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01708 uA | fs_cold | extracted | met |
+| powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.94756 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
+| powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.27115 uA | ff_cold temp=70 | extracted | met |
+| supply_code15: Supply current at code 15, the highest | at most 600 uA | 472.24 uA | tt | extracted | met (stretch) |
+| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 55.079 dB | fs_cold | extracted | met |
 | ota_supply: OTA input-referred supply sensitivity at 100 kHz, code 8 | at most 2.5 mV/V | 0.29448 mV/V | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met |
 | ota_gain: OTA DC gain, gm times output resistance, code 8 | at least 52 dB | 47.35 dB | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
 | ota_phase_lag: Phase lag of the OTA transconductance at 4 MHz, code 8 | at most 8 deg | 9.9236 deg | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
@@ -103,15 +106,20 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 | ota_offset: OTA output offset current with no mismatch, code 8 | at least -50, at most 50 nA | 48.802 nA | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met (stretch) |
 | ota_offset_mismatch: Sigma of one OTA's input-referred offset, with mismatch, code 8 | at most 0.45 mV | 1.3277 mV | tt, sigma of 10 samples | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 1.33 mV sigma of one OTA's input offset at tt with the fixed seeds (0.90 mV before the tail capacitors moved the device order; 2.06 mV over 100 samples) against 0.45 mV; five attempts in the design notes (attempts on the OTA's random offset) reach 0.51 mV at best, with every device at four times its area and 19.5 to 22 degrees of lag at 4 MHz; the pfet mirrors carry 62 % of the variance and their poles set the lag |
 | ota_alone_vs_core: gm of ota_ls alone against the OTAs in the drawn core, code 8 | at most 2 % | 0.629 % | fs_cold | schematic against extracted | met |
-| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.10647 dB | ff_cold | extracted | met |
+| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.097563 dB | ff_cold | extracted | met |
 | dac_step: Largest step of itune between adjacent codes, extracted DAC into the tail diode | at most 8 % | 7.7741 % | sf_cold | extracted | met |
-| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 63.08 deg | ff_cold | extracted | met |
+| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 61.221 deg | ff_cold | extracted | met |
+| buffer_psrr_wide: Least supply rejection of the buffer in unity gain, 1 MHz to 1 GHz, with 1 pF, its vout wiring and the DAC's bias copy | at least 26 dB | 29.839 dB | ss_hot | extracted | met |
+| buffer_gain_margin: Gain margin of the buffer's loop with 1 pF, its vout wiring and the DAC's bias copy | at least 10 dB | 11.969 dB | ff_cold | extracted | met |
+| buffer_noise: Output noise of the buffer in unity gain, 10 kHz to 10 MHz, with the DAC's bias copy | at most 60 uV | 48.419 uV | ss_hot | extracted | met (stretch) |
 | refbuf_pm: Phase margin of the extracted reference buffer with the vref gates of OTA3 and OTA4 and its vref wiring | at least 55 deg | 104.74 deg | fs_cold | extracted | met |
 | refbuf_peaking: Closed-loop peaking from the buffer's input to vref, 1 MHz to 1 GHz, with the vref gates of OTA3 and OTA4 and its vref wiring | at most 1 dB | -0.14533 dB | sf_cold | extracted | met |
 | refbuf_gain_margin: Gain margin of the reference buffer's loop with the vref gates of OTA3 and OTA4 and its vref wiring | at least 10 dB | 14.919 dB | sf_cold | extracted | met |
 <!-- results end -->
 
 ![Supply rejection against frequency at five corners, extracted](psrr_vs_frequency.png)
+
+Ripple on vdd from a neighbouring digital core is rejected by at least 29.7 dB from 1 MHz to 1 GHz at every corner (row psrr_wide), and by 54 dB or more at 100 kHz. The least rejection lies near 5 MHz, where the core passes vref's ripple to vo. The output buffer alone keeps at least 29.8 dB over the same band with its bias fed as the DAC feeds it (row buffer_psrr_wide).
 
 ![Output noise density at five corners, extracted](noise_density.png)
 
@@ -137,7 +145,7 @@ Every analog block is drawn and signed off alone on its extraction: the core, th
 |---|---|---|---|
 | biquad_core | 147,306 um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
 | tune_dac | 14,792 um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
-| miller_buffer | 9,626 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, four filter and nulling resistors as serpentines, MIM capacitors in one tier, a guard ring |
+| miller_buffer | 10,437 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, four filter and nulling resistors as serpentines, MIM capacitors in one tier, a guard ring |
 | ref_buffer | 16,461 um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file |
 
 Each layout is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS (the run of the results table).
