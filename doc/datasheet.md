@@ -91,7 +91,7 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 | psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code | at least 20 dB | 29.668 dB | fs_cold | extracted | met |
 | psrr_wide_vo: Least supply rejection from vdd to vo, 1 MHz to 1 GHz, the core's share of the output's budget | at least 30 dB | 30.601 dB | fs_cold | extracted | met (stretch) |
 | noise_budget: Integrated output noise, 10 kHz to 10 MHz, within the filter's own budget | at most 100 uV | 79.59 uV | ss_hot | extracted | met |
-| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.52 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.9 mV at 3 sigma over ten samples at tt (stretch, at most 10; 13.1 mV before the tail capacitors and the redrawn buffers, which meet the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
+| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.52 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.5 mV at 3 sigma over ten samples at tt (stretch, at most 10; 10.9 mV before the output buffer's redesign and 13.1 mV before the tail capacitors, each of which met the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
 | powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01708 uA | fs_cold | extracted | met |
 | powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.94756 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
 | powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.27115 uA | ff_cold temp=70 | extracted | met |
