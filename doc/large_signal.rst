@@ -7,7 +7,7 @@ at tt and the code that the search picks. The gain is the output's
 fundamental against the input's. THD counts harmonics 2 to 5 that lie below
 the record's Nyquist frequency.
 
-Made by ``make large-signal`` on 2026-12-25 23:08 UTC, simulation exit status 0.
+Made by ``make large-signal`` on 2026-12-26 03:55 UTC, simulation exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +17,13 @@ Made by ``make large-signal`` on 2026-12-25 23:08 UTC, simulation exit status 0.
      - THD
    * - 1 MHz
      - 0.01 dB
-     - -36.3 dBc
+     - -35.7 dBc
    * - 2 MHz
-     - 0.54 dB
-     - -22.9 dBc
+     - 0.55 dB
+     - -22.5 dBc
    * - 4 MHz
-     - -6.58 dB
-     - -25.7 dBc
+     - -6.54 dB
+     - -25.2 dBc
    * - 8 MHz
-     - -17.46 dB
-     - -31.9 dBc
+     - -17.22 dB
+     - -31.7 dBc

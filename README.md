@@ -126,7 +126,7 @@ The four OTAs of the core form a 2 × 2 quad with common-centroid input pairs an
 
 ![Core layout](doc/biquad_core_layout.png)
 
-Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6.6 dB at 4 MHz instead of −3 dB, with −25.7 dBc of THD, and with −22.9 dBc of THD at 2 MHz (doc/large_signal.rst, `make large-signal`, extracted blocks). OTA4 keeps one tail, for the reasons in the design notes. The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`, extracted blocks), with the stopband among the benches. Every row holds there but pair_vgs (0.41 to 0.50 V), which is open on signoff/pending, and the plan's own OTA stretch targets, among them the OTA's systematic output current (52 nA against 50 nA at ff, 70 °C). The reference buffer's phase margin at fs, 70 °C and 1.3 V was found there and mended (design notes).
+Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6.5 dB at 4 MHz instead of −3 dB, with −25.2 dBc of THD, and with −22.5 dBc of THD at 2 MHz (doc/large_signal.rst, `make large-signal`, extracted blocks). OTA4 keeps one tail, for the reasons in the design notes. The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`, extracted blocks), with the stopband among the benches. Every row holds there but pair_vgs (0.41 to 0.50 V), which is open on signoff/pending, and the plan's own OTA stretch targets, among them the OTA's systematic output current (52 nA against 50 nA at ff, 70 °C). The reference buffer's phase margin at fs, 70 °C and 1.3 V was found there and mended (design notes).
 
 ## Model
 
