@@ -743,7 +743,7 @@ are the buffer alone as above (schematic, least rejection from 1 MHz to 1 GHz,
    as common mode, and an nfet mirror at the bottom cancels it and hands first
    to XM6 referred to vss. With plain Miller compensation from first to out
    (neither node follows the supply) and a nulling resistor, the loop needs no
-   cascode node, so the cascode branch can run at 8 uA. This is the design
+   cascode node, so the cascode branch can run at about 6 uA. This is the design
    kept (below).
 
 A trap cost one round of this search: a subcircuit ``.param`` named ``PS``
@@ -757,10 +757,11 @@ The kept buffer, alone as above on the schematic, gives 34.0 to 35.5 dB from
 1 MHz to 1 GHz, 55.5 to 66.7 dB at 100 kHz, a phase margin of 66 to 74 degrees,
 a gain margin of 12.4 to 14.4 dB and 38 to 48 uV of noise from 10 kHz to 10 MHz
 at the five corners. The noise is mostly the pair's (each half 22 uV at tt)
-and the nfet mirror's (17 uV each), so the pair runs at 20 uA a side and the
-folding sources and the mirror at a 0.25 V overdrive. The mirror runs at XM6's
-current density, so y rests at first's level and the mirror's two drains see
-the same voltage, which keeps 55 dB at 100 kHz at fs_cold. The whole filter on
+and the nfet mirror's (17 uV each), so the pair runs at about 18 uA a side,
+the folding sources at about 0.3 V of overdrive and the mirror at about 6 uA.
+The mirror is sized so that y rests within 40 to 55 mV of first, where XM6's
+VGS holds it, and its two drains see nearly the same voltage, which keeps
+55 dB at 100 kHz at fs_cold. The whole filter on
 the schematic then gives 31.9 to 33.4 dB from 1 MHz to 1 GHz (vo 32.9 to
 34.1 dB, both least near 5 MHz), 70 to 79 uV of noise and 397 uA at tt.
 ref_buffer keeps its design: vref still passes the supply near 40 MHz (6.8 to

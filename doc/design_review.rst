@@ -320,8 +320,8 @@ they come from the schematic or the extraction.
        145 uV at ss_hot.
      - moderate
      - The redesigned buffer has no resistor in series with its pair, which runs
-       at 20 uA a side, and its folding sources and mirror run at a 0.25 V
-       overdrive. The filter gives 70 to 80 uV (extracted, run of 36d1a27), the buffer alone 48 uV at ss_hot, most of it the pair and the nfet mirror.
+       at about 18 uA a side, its folding sources run at about 0.3 V of
+       overdrive and its nfet mirror at about 6 uA. The filter gives 70 to 80 uV (extracted, run of 36d1a27), the buffer alone 48 uV at ss_hot, most of it the pair and the nfet mirror.
      - ``noise_budget`` (own, at most 100 uV) at five corners; the buffer
        configuration's ``noise`` bench prints its largest contributors at
        ss_hot.
