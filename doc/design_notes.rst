@@ -876,4 +876,7 @@ minutes on eight cores and 83 CPU-minutes in all (.ci/run's own figures). The
 five configurations took 77.5 of them, the biquad configuration 75.3 (against
 131 for the five before), and ``make`` and pytest the rest. The ``model``
 bench is now the largest single cost, about 2.5 CPU-minutes a corner, run
-once for its row and once for the fault.
+once for its row and once for the fault. The run of e5336ee, whose circuit
+differs from 36d1a27's only in comments, took 18 minutes and 93.6 CPU-minutes,
+88.2 of them in the five configurations, so the CPU time of one run varies by
+about 14 % on this machine and the 90-minute budget has little margin left.

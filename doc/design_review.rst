@@ -332,7 +332,7 @@ they come from the schematic or the extraction.
        operating point from guesses at the high-impedance nets and reads each
        crossing from one short sweep, and every transient is cut to the tone
        it measures, each change checked at tt, ss_hot and fs_cold (design
-       notes, bench cost). The run of 36d1a27 took 17 minutes and 83 CPU-minutes, the five configurations 77.5.
+       notes, bench cost). The runs of 36d1a27 and e5336ee (same circuit) took 17 and 18 minutes, 83 and 94 CPU-minutes, the five configurations 77.5 and 88.2.
      - .ci/run prints its wall and CPU time, and ``make signoff`` each
        configuration's.
    * - R5-4
@@ -385,7 +385,8 @@ they come from the schematic or the extraction.
    * - R5-10
      - The top cell and the variant would take CI past 30 minutes.
      - moderate
-     - Not mended beyond R5-3. The five configurations take 77.5 CPU-minutes and
-       about 14 minutes of wall time (run of 36d1a27), which leaves the top and
-       the variant about 120 CPU-minutes and 13 minutes within the aim.
+     - Not mended beyond R5-3. The five configurations take 77.5 to 88.2
+       CPU-minutes and 14 to 15 minutes of wall time (runs of 36d1a27 and
+       e5336ee), which leaves the top and the variant about 110 CPU-minutes and
+       15 minutes within the aim; the model bench is the next cost to cut.
      - .ci/run's printed times, in each change that adds a configuration.

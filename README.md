@@ -44,7 +44,7 @@ The datasheet for integrators is doc/datasheet.md: pins, operating conditions, t
 The table below is written by doc/results.py from the table.md that each signoff run leaves, and the datasheet holds the same table; the line above it names the run. "Extracted" means that every block the bench holds is the Magic extraction of its layout (capacitance only): the core, the tuning DAC and both buffers are drawn, while the top level is a schematic with Cmid and estimated wire loads (benches/wire_loads.inc) until the top cell is drawn. A row that names blocks says which are extracted and which are schematics, and "model against extracted" is the model filter against the transistor filter. The worst value over the corners that a row is judged at is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
 
 <!-- results begin: written by doc/results.py -->
-Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit 36d1a27, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (17 minutes on eight cores and 83 CPU-minutes in all, of which the five configurations took 77.5). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
+Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit e5336ee, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (18 minutes on eight cores and 94 CPU-minutes in all, of which the five configurations took 88). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|

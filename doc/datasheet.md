@@ -56,7 +56,7 @@ The integrator gm and so the cutoff rise by about 7 % a code. An integrator pick
 Every row of the specification and every row of the project's own is listed with its limit, its worst figure over the corners it is judged at, that corner, and what simulated it. "Extracted" means the Magic extraction (capacitance only) of every block the bench holds: the core, the tuning DAC and both buffers, with the top level as a schematic with Cmid and estimated wire loads. A row that names blocks says which are extracted and which are schematics. "Model against extracted" is the Verilog-A model filter against the extracted transistors. Mismatch rows run 10 fixed-seed samples. Stretch rows gate nothing. A row still unmet is shown as missed with its reason from signoff/pending.
 
 <!-- results begin: written by doc/results.py -->
-Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit 36d1a27, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (17 minutes on eight cores and 83 CPU-minutes in all, of which the five configurations took 77.5). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
+Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit e5336ee, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (18 minutes on eight cores and 94 CPU-minutes in all, of which the five configurations took 88). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
