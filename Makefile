@@ -5,12 +5,12 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/biquad.toml
 BENCHES := function tune psrr noise thd stability startup stopband ota buffer power model
-CONFIGS := biquad core dac buffer refbuf
+CONFIGS := biquad core dac buffer refbuf top
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 CODE ?= 8
 
-.PHONY: all setup results check test signoff pending margins plots curves large-signal model-sweeps crossings layout layout-png model clean
+.PHONY: all setup results check test signoff pending margins plots curves large-signal model-sweeps crossings layout layout-png lef parasitics whole-extraction model clean
 
 all: results
 
@@ -37,7 +37,7 @@ test: setup model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, each with its wall and CPU time; a failing one does not stop the others
-signoff: setup layout model
+signoff: setup layout lef model
 	@status=0; for config in $(CONFIGS); do \
 	  TIMEFORMAT="signoff $$config: wall %R s, user %U s, system %S s"; \
 	  time signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
@@ -92,6 +92,19 @@ model-sweeps: setup layout model
 crossings: setup
 	benches/crossings.sh
 
+# wiring capacitance of the whole extracted IP: the top cell's own wiring on the nets that
+# benches/wire_loads.inc loads, and the couplings that the datasheet lists
+LEAVES := biquad_core tune_dac miller_buffer ref_buffer
+parasitics: setup layout
+	signoff extract signoff/top.toml gasket_biquad
+	signoff extract signoff/biquad.toml $(LEAVES)
+	$(PYTHON) meas/parasitics.py loads build/extracted/gasket_biquad.spice $(LEAVES:%=build/extracted/%.spice)
+	$(PYTHON) meas/parasitics.py coupling build/extracted/gasket_biquad.spice vin:vout vin:vref vin:vo vdd:vout vss:vout
+
+# tune, noise and thd on the whole extracted IP at the five corners, into doc/whole_extraction.rst
+whole-extraction: setup layout
+	benches/whole_extraction.sh
+
 # Verilog-A model of ota_ls, compiled for ngspice
 model: build/model/ota_ls.osdi
 
@@ -99,14 +112,24 @@ build/model/ota_ls.osdi: model/ota_ls.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# every drawn block, by klayout.db; always redrawn, because a planted fault patches a cell file
-DRAWN := biquad_core tune_dac miller_buffer ref_buffer
+# every drawn block, by klayout.db, then the top cell around them; always redrawn, because a planted
+# fault patches a cell file or a layout script
+DRAWN := biquad_core tune_dac miller_buffer ref_buffer gasket_biquad
 layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/biquad_core.py build/layout/biquad_core.gds
 	$(LAYOUT_PYTHON) layout/tune_dac.py build/layout/tune_dac.gds
 	$(LAYOUT_PYTHON) layout/buffers.py miller_buffer build/layout/miller_buffer.gds
 	$(LAYOUT_PYTHON) layout/buffers.py ref_buffer build/layout/ref_buffer.gds
+	$(LAYOUT_PYTHON) layout/gasket_biquad.py build/layout/gasket_biquad.gds
+
+# LEF abstract of the whole IP, written by Magic from the top cell
+MAGICRC ?= $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+lef: layout
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/magic.log 2>&1 \
+	  || { tail -n 20 build/lef/magic.log >&2; exit 1; }
+	@echo "wrote build/lef/gasket_biquad.lef"
 
 # pictures of the layouts for doc/
 layout-png: layout

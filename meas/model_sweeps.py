@@ -450,7 +450,7 @@ def record(corners, command, stamp):
         "in an AC search over the 16 codes. The model filter is set by its own search, and",
         "the transistor filter by the same AC deck run on transistors. The input is a",
         "tone on the 0.6 V common mode through the bench's 1 kohm source, the output is",
-        "vout with the 1 pF sampling load (benches/fixture.inc). The gain is the output's",
+        "vout with the 1 pF sampling load (benches/surroundings.inc). The gain is the output's",
         "fundamental against the source amplitude. THD counts harmonics 2 to 10 at 100 kHz",
         "as the thd bench does, and harmonics 2 to 5 in the tone sweep as",
         "doc/large_signal.rst does. Below 1 MHz the records span four whole periods after",
