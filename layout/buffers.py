@@ -4,27 +4,35 @@ import sys
 
 import klayout.db as db
 
-from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, PITCH, ROOT, Pen, columns, common_centroid_pair, draw_pin,
-                        group, interleaved_pair, mim, mos, nm, read_cell, ring, riser, serpentine, stack, units_of)
+from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, PAD_Y, PITCH, ROOT, Pen, columns, common_centroid_pair,
+                        draw_pin, group, interleaved_pair, mim, mos, nm, read_cell, ring, riser, serpentine, stack,
+                        units_of)
 
-CAP_GAP = 3000
+CAP_GAP = 1600
 SPREADS = 10
 SHIFTS = 10
 
 # Matched groups of each cell along its nfet and pfet rows, left to right. A pair is interleaved
 # about a shared source, else common-centroid. A mirror is drawn in the order given, and a device
 # named twice in it is split into halves there. Every other transistor follows in file order.
-# The capacitors sit beside the pfet well, or with caps "above" in a tier over both rows.
+# The pfet row sits in its well above the channel, or with rows "side" beside the nfet row.
+# Above the channel stand the columns of "upper", left to right, each from the bottom up: resistors,
+# then at most one capacitor on top. A resistor is folded to the height given in um, and one left out
+# sits at the end of the nfet row.
 PLANS = {
     "ref_buffer": {
         "nfet": [("mirror", "XM5 XM7 XMB XM7 XMCS"), ("pair", "XM1 XM2")],
         "pfet": [("pair", "XM3A XM4A"), ("pair", "XM3B XM4B"), ("row", "XM6")],
+        "rows": "side",
+        "upper": ["XRF XCF", "XCC", "XCL"],
+        "heights": {"XRF": 12},
     },
     "miller_buffer": {
         "nfet": [("mirror", "XM5A XM5B XMPS XMB XMCS XMB XMPS XM5B XM5A"), ("pair", "XM1 XM2"),
                  ("pair", "XMN1 XMN2"), ("row", "XM6")],
         "pfet": [("pair", "XMF1 XMF2"), ("pair", "XMC1 XMC2"), ("row", "XM7 XMPD")],
-        "caps": "above",
+        "upper": ["XRB", "XRP", "XCB", "XCP", "XCF", "XCC", "XRF"],
+        "heights": {"XRB": 20, "XRP": 20, "XRF": 31},
     },
 }
 
@@ -162,14 +170,45 @@ def legs_for(device, source, height):
     return legs
 
 
+def upper_columns(name, source, resistors, caps):
+    """The plan's columns above the channel, each a list of devices from the bottom up, and the resistors
+    left for the nfet row. A capacitor not in the plan gets a column of its own at the right."""
+    plan = [column.split() for column in PLANS[name].get("upper", [])]
+    placed = [device for column in plan for device in column]
+    absent = sorted(set(placed) - set(resistors) - set(caps))
+    if absent:
+        raise SystemExit(f"{name}: the layout places {absent} above the channel, and cells/{name}.spice "
+                         "holds no such resistor or capacitor")
+    for column in plan:
+        if any(device in caps for device in column[:-1]):
+            raise SystemExit(f"{name}: a capacitor must top its column {column}, as nothing routes through it")
+    plan += [[device] for device in caps if device not in placed]
+    return plan, [device for device in resistors if device not in placed]
+
+
 def buffer(layout, name):
     source = read_cell(name)
     ports = ports_of(name)
     n_groups, p_groups, resistors, caps = rows(name, source)
+    upper, row_resistors = upper_columns(name, source, resistors, caps)
+    side = PLANS[name].get("rows") == "side"
+    heights = PLANS[name].get("heights", {})
     cell = layout.create_cell(name)
     pen = Pen(cell)
-    heights = [max(unit[0]["fw"] for units in groups for unit in units) for groups in (n_groups, p_groups)]
-    above = PLANS[name].get("caps") == "above"
+    row_height = max(unit[0]["fw"] for groups in (n_groups, p_groups) for units in groups for unit in units)
+
+    # size of every device above the channel; a resistor's pads sit below it, towards the channel
+    legs, extent = {}, {}
+    for device in (device for column in upper for device in column):
+        if device in caps:
+            width, length = nm(source[device]["w"]), nm(source[device]["l"])
+            extent[device] = (width, 0, length + 200)
+            continue
+        legs[device] = legs_for(device, source, nm(heights[device]) if device in heights else row_height)
+        probe = layout.create_cell(f"{name}_probe")
+        right, _ = serpentine(Pen(probe, flip=True), 0, device, source, legs[device])
+        extent[device] = (right, PAD_Y + 400, probe.bbox().top)
+        probe.delete()
 
     # Both rows share one set of riser columns. Where a stretch of the rows holds more pins than
     # columns, the pfet row is shifted, and failing that both rows are spread, until every pin finds one.
@@ -177,42 +216,57 @@ def buffer(layout, name):
     for spread, shift in attempts:
         gap, start = GROUP_GAP + spread * PITCH, shift * PITCH
         scratch = layout.create_cell(f"{name}_scratch")
-        pens = [Pen(scratch), Pen(scratch, flip=True)]
-        n_right, n_row = draw_row(pens[0], n_groups, gap)
-        p_right, p_row = draw_row(pens[1], p_groups, gap, start)
+        n_right, n_row = draw_row(Pen(scratch), n_groups, gap)
+        p_start = n_right + gap + 1900 + start if side else start
+        p_scratch = layout.create_cell(f"{name}_pfet")
+        p_right, p_row = draw_row(Pen(p_scratch, flip=not side), p_groups, gap, p_start)
+        p_box = p_scratch.bbox()
+        p_scratch.delete()
+        well_x = (p_start - 1500 if side else -1500, p_right + 1500)
 
-        p_depth = scratch.bbox().top
+        # A pfet row beside the nfet row has its well ring tied to vdd from its lower side.
+        if side:
+            band = p_box.bottom - 1300
+            p_row.append(("vdd", well_x[0] + 700, well_x[1] - 700, band, "rail", band - 300))
 
-        # capacitors beside the pfet well or in a tier above both rows, each with a strap column to either plate
-        well_x = (-1500, p_right + 1500)
-        cap_pins, cap_places = [], []
-        x0 = 0 if above else well_x[1] + 400 + CAP_GAP
-        for device in caps:
-            width, length = nm(source[device]["w"]), nm(source[device]["l"])
-            top, bottom = source[device]["nets"][:2]
-            cap_places.append((x0, width, length, top, bottom))
-            cap_pins += [(bottom, x0 + 700, x0 + width - 700), (top, x0 + 700, x0 + width - 700)]
-            x0 += width + CAP_GAP
-
-        cap_right = x0 - CAP_GAP
-
-        # each resistor at the end of the shorter row, on the substrate beyond the well and any caps in the upper one
-        ends, starts = [n_right, cap_right], [n_right + gap, well_x[1] + 400 + CAP_GAP if above else x0]
+        # resistors left out of the plan at the end of the lower row
+        line = well_x[1] + 400 + gap if side else n_right + gap
         serpentines = []
-        for device in resistors:
-            row = 0 if starts[0] <= starts[1] else 1
-            legs = legs_for(device, source, max(heights))
-            ends[row], more = serpentine(pens[row], starts[row], device, source, legs)
-            serpentines.append((row, starts[row], device, legs))
-            (n_row, p_row)[row].extend(more)
-            starts[row] = ends[row] + gap
-        n_bottom, upper_depth = scratch.bbox().bottom, scratch.bbox().top
+        for device in row_resistors:
+            count = legs_for(device, source, row_height)
+            end, more = serpentine(Pen(scratch), line, device, source, count)
+            serpentines.append((line, device, count))
+            n_row.extend(more)
+            line = end + gap
+        n_bottom = scratch.bbox().bottom
         scratch.delete()
-        right = max(*ends, cap_right)
+        line_right = max(line - gap, well_x[1] + 400 if side else 0)
 
-        every = n_row + p_row
+        # Columns above the channel, left to right. One that starts over the pfet well stands on it,
+        # any other beside it on the channel.
+        x, places, upper_pins, cap_pins, cap_places = 0, [], [], [], []
+        for column in upper:
+            over = not side and x < well_x[1] + 400
+            if not side and not over:
+                x = max(x, well_x[1] + 400 + CAP_GAP)
+            places.append((x, over))
+            for device in column:
+                if device in caps:
+                    width, length = nm(source[device]["w"]), nm(source[device]["l"])
+                    top, bottom = source[device]["nets"][:2]
+                    cap_places.append((device, x, width, length, top, bottom))
+                    cap_pins += [(bottom, x + 700, x + width - 700), (top, x + 700, x + width - 700)]
+                else:
+                    probe = layout.create_cell(f"{name}_probe")
+                    _, more = serpentine(Pen(probe, flip=True), x, device, source, legs[device])
+                    probe.delete()
+                    upper_pins += [(pin, device) for pin in more]
+            x += max(extent[device][0] for device in column) + CAP_GAP
+        upper_right = x - CAP_GAP
+
+        every = [(pin, "n") for pin in n_row] + [(pin, "p") for pin in p_row] + upper_pins
         try:
-            chosen = columns([(pin[0], pin[1], pin[2]) for pin in every] + cap_pins)
+            chosen = columns([(pin[0], pin[1], pin[2]) for pin, _ in every] + cap_pins)
         except SystemExit:
             if (spread, shift) == attempts[-1]:
                 raise
@@ -222,20 +276,20 @@ def buffer(layout, name):
 
     # ports at the left edge: vss and vdd on straps, the signals on pads
     port_x = {net: -2800 for net in ports}
-    port_x["vdd"], port_x["vss"] = well_x[0] + 300, -4400
+    port_x["vdd"], port_x["vss"] = -1200, -4400
     spans = {}
-    for index, pin in enumerate(every):
+    for index, (pin, _) in enumerate(every):
         spans.setdefault(pin[0], []).append(chosen[index])
     for (net, _, _), x in zip(cap_pins, straps):
         spans.setdefault(net, []).append(x)
     for net in ports:
         spans.setdefault(net, []).append(port_x[net])
 
-    # channel tracks: the ports first, then the rest packed by left edge
+    # channel tracks: the ports first, then the rest packed by left edge, also beyond the port tracks' ends
     tracks = {net: k for k, net in enumerate(ports)}
     ends = {k: (min(spans[net]), max(spans[net])) for net, k in tracks.items()}
     for net in sorted(set(spans) - set(tracks), key=lambda n: min(spans[n])):
-        k = len(ports)
+        k = 0
         while k in ends and not (ends[k][1] + 1200 < min(spans[net]) or max(spans[net]) + 1200 < ends[k][0]):
             k += 1
         tracks[net] = k
@@ -248,62 +302,76 @@ def buffer(layout, name):
         y = track_y[net]
         pen.rect("met2", min(xs) - 200, y - 150, max(xs) + 200, y + 150)
 
-    # both rows in place, the pfet row in its well and ring
-    ring_n_y = channel_top + 1200
-    p_y = ring_n_y + 600 + 600 + 1000
-    pen_p = Pen(cell, 0, p_y, flip=True)
+    # both rows in place, the pfet row in its well and ring, above the channel or beside the nfet row
+    if side:
+        pen_p = pen
+        well = (well_x[0], p_box.bottom - 1600, well_x[1], 1800)
+    else:
+        ring_n_y = channel_top + 1200
+        p_y = ring_n_y + 600 + 600 + 1000
+        pen_p = Pen(cell, 0, p_y, flip=True)
+        well = (well_x[0], ring_n_y, well_x[1], p_y + p_box.top + 1600)
     draw_row(pen, n_groups, gap)
-    draw_row(pen_p, p_groups, gap, start)
-    for row, x, device, legs in serpentines:
-        serpentine([pen, pen_p][row], x, device, source, legs)
-    well = (well_x[0], ring_n_y, well_x[1], p_y + p_depth + 1600)
+    draw_row(pen_p, p_groups, gap, p_start)
+    for x, device, count in serpentines:
+        serpentine(pen, x, device, source, count)
     ring(pen, *well, "n")
     pen.rect("nwell", well[0] - 400, well[1] - 400, well[2] + 400, well[3] + 400)
 
-    # Capacitors above the channel, so that no track passes under another net's plate.
-    # A met3 strap drops from each bottom plate and a met4 strap from each top plate to its track.
-    cap_y = max(well[3] + 400, p_y + upper_depth) + CAP_GAP if above else channel_top + 2500
-    cap_top = cap_y
-    for k, (x0, width, length, top, bottom) in enumerate(cap_places):
-        pen.rect("met3", x0 - 200, cap_y - 200, x0 + width + 200, cap_y + length + 200)
-        mim(pen, x0, cap_y, width, length)
-        low, high = straps[2 * k], straps[2 * k + 1]
-        pen.rect("met3", low - 250, track_y[bottom] - 250, low + 250, cap_y)
-        stack(pen, low, track_y[bottom], 2, 3)
-        pen.rect("met4", high - 300, track_y[top] - 300, high + 300, cap_y + 1000)
-        stack(pen, high, track_y[top], 2, 4)
-        cap_top = max(cap_top, cap_y + length + 200)
+    # Columns above the channel, so that no track passes under another net's plate. A met3 strap
+    # drops from each bottom plate and a met4 strap from each top plate to its track.
+    pens = {"n": pen, "p": pen_p}
+    upper_top = well[3] + 400
+    straps_of = dict(zip([place[0] for place in cap_places], zip(straps[0::2], straps[1::2])))
+    for (x0, over), column in zip(places, upper):
+        y = well[3] + 400 + CAP_GAP if over else channel_top + 1000
+        for device in column:
+            if device not in caps:
+                pens[device] = Pen(cell, 0, y + extent[device][1], flip=True)
+                serpentine(pens[device], x0, device, source, legs[device])
+                y += extent[device][1] + extent[device][2] + GROUP_GAP
+                upper_top = max(upper_top, y - GROUP_GAP)
+                continue
+            width, length = nm(source[device]["w"]), nm(source[device]["l"])
+            top, bottom = source[device]["nets"][:2]
+            pen.rect("met3", x0 - 200, y - 200, x0 + width + 200, y + length + 200)
+            mim(pen, x0, y, width, length)
+            low, high = straps_of[device]
+            pen.rect("met3", low - 250, track_y[bottom] - 250, low + 250, y)
+            stack(pen, low, track_y[bottom], 2, 3)
+            pen.rect("met4", high - 300, track_y[top] - 300, high + 300, y + 1000)
+            stack(pen, high, track_y[top], 2, 4)
+            upper_top = max(upper_top, y + length + 200)
 
     # outer ring
-    outer = (port_x["vss"] - 2100, n_bottom - 1500, right + 3500, max(well[3], cap_top, p_y + upper_depth) + 2000)
+    right = max(line_right, well_x[1] + 400, upper_right)
+    bottom = n_bottom - 1500 if not side else min(n_bottom - 1500, well[1] - 400 - 1100)
+    outer = (port_x["vss"] - 2100, bottom, right + 2000, upper_top + 2000)
     ring(pen, *outer, "p")
 
     # pins and risers
-    for index, pin in enumerate(every):
+    for index, (pin, where) in enumerate(every):
         x = chosen[index]
-        net = pin[0]
-        if index < len(n_row):
-            y = pin[3]
-            draw_pin(pen, pin, x)
-        else:
-            y = pen_p.y(pin[3])
-            draw_pin(pen_p, pin, x)
-        riser(pen, x, y, track_y[net])
+        draw_pin(pens[where], pin, x)
+        riser(pen, x, pens[where].y(pin[3]), track_y[pin[0]])
 
-    # supply straps: vss across the outer ring, vdd up the left side of the well ring
+    # Both supplies come down on met3 straps to the block's lower edge at its left side, where a strap
+    # from outside reaches them. vss crosses the whole block; vdd stops short of the columns above,
+    # because a MIM wants 1.34 um to unrelated met3, and taps the well ring where it passes.
     labels = cell.shapes(layout.layer(*LABEL_LAYERS["met3"]))
     x = port_x["vss"]
     pen.rect("met3", x - 500, outer[1], x + 500, outer[3])
     for y in (outer[1] + 300, outer[3] - 300):
         stack(pen, x, y, 1, 3)
     pen.square("via2", x, track_y["vss"], 200)
-    labels.insert(db.Text("vss", x, outer[3] - 300))
+    labels.insert(db.Text("vss", x, outer[1] + 300))
     x = port_x["vdd"]
-    pen.rect("met3", x - 300, track_y["vdd"] - 300, x + 300, well[3])
-    for y in (well[1] + 300, well[3] - 300):
-        stack(pen, x, y, 1, 3)
+    pen.rect("met3", x - 300, outer[1], x + 300, track_y["vdd"] + 300 if side else well[3])
+    if not side:
+        for y in (well[1] + 300, well[3] - 300):
+            stack(pen, x, y, 1, 3)
     pen.square("via2", x, track_y["vdd"], 200)
-    labels.insert(db.Text("vdd", x, well[3] - 300))
+    labels.insert(db.Text("vdd", x, outer[1] + 300))
 
     # signal ports
     for net in ports:
