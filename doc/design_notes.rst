@@ -880,3 +880,42 @@ once for its row and once for the fault. The run of e5336ee, whose circuit
 differs from 36d1a27's only in comments, took 18 minutes and 93.6 CPU-minutes,
 88.2 of them in the five configurations, so the CPU time of one run varies by
 about 14 % on this machine and the 90-minute budget has little margin left.
+
+Packing the buffers
+-------------------
+
+The whole IP must fit in 200,000 um2, and the top cell stacks the DAC,
+ref_buffer and miller_buffer in a column 145 um wide. The buffers were drawn
+211.6 x 77.8 um (ref_buffer) and 135.6 x 77.0 um (miller_buffer), about half
+empty. Each plan in layout/buffers.py now lists the resistors and capacitors
+above the channel as columns, and the two buffers are drawn 136.0 x 76.9 um
+(10,456 um2) and 141.5 x 66.7 um (9,435 um2). ref_buffer's two 48 um
+capacitors only fit 80 um of height beside the rows, so its pfet well sits
+beside the nfet row and XCC and XCL stand over both, with XRF folded under
+XCF.
+
+Three faults came up on the way:
+
+- XRB and XRP first stood in one column over miller_buffer's pfet well. Both
+  heads of each resistor lie at the same x, so four rail pins competed for two
+  riser columns above the busiest stretch of the rows, and the script spread
+  the pfet row to 94 um until they fitted. The two resistors now stand side by
+  side, each folded to 20 um.
+- ref_buffer's vcg extracted shorted to vdd. The well ring beside the nfet row
+  was placed from the pfet row's outline, which leaves out the gate pads that
+  the pins add later, so its lower side ran over the pads of XM3B and XM4B's
+  lower gates. The ring now keeps 1.6 um below the outline, as the stacked
+  well does above it.
+- A vdd strap run up the whole left side came 0.9 um from XCF, against the
+  1.34 um that a MIM needs to unrelated met3 (capm.11 in Magic, and capm.2b_a
+  in KLayout between the bottom plate and met3). The vdd strap now ends at
+  its track, and both supplies are labelled where their straps meet the
+  block's lower edge.
+
+On the extracted blocks at tt (``signoff sim signoff/biquad.toml BENCH
+--corner tt``) the filter did not move: ``psrr_100k`` 58.39 to 58.35 dB,
+``psrr_wide`` 30.21 to 30.38 dB, both buffers' phase margins within 0.5
+degrees (109.6 to 109.1 for ref_buffer, 65.9 to 66.0 for miller_buffer),
+``stopband`` 45.71 dB and ``noise`` 76.70 uV before and after. The extracted
+wiring fell from 843.9 to 828.9 fF on ref_buffer and from 701.3 to 698.6 fF on
+miller_buffer (``signoff run`` of the buffer and refbuf configurations).

@@ -113,14 +113,14 @@ The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at
 
 The plot shows the cutoff against code at each corner, from the same run's tune benches (extracted blocks). `make plots` redraws it.
 
-Every analog block is drawn by its own script and signed off alone on its extraction, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS. The areas are the `CELL.area_um2` figures of the run named above the table. The top cell that places the blocks as one macro is not drawn yet, and stands on signoff/pending.
+Every analog block is drawn by its own script and signed off alone on its extraction, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS. The areas are the `CELL.area_um2` figures of the drawn layouts, from the run named above the table for the core and the DAC, and for the two buffers from `signoff run signoff/buffer.toml` and `signoff run signoff/refbuf.toml` on their packed layouts (141.5 x 66.7 um and 136.0 x 76.9 um). The top cell that places the blocks as one macro is not drawn yet, and stands on signoff/pending.
 
 | Block | Area | Configuration | Picture |
 |---|---|---|---|
 | biquad_core | 147,306 um² | signoff/core.toml | doc/biquad_core_layout.png |
 | tune_dac | 14,792 um² | signoff/dac.toml | doc/tune_dac_layout.png |
-| miller_buffer | 10,437 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
-| ref_buffer | 16,461 um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |
+| miller_buffer | 9,435 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
+| ref_buffer | 10,456 um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |
 
 The four OTAs of the core form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring with its bypass and tail capacitors beside it. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs, and C1 and C2 share one array of 16.8 um units in a ring of dummies. The DAC's 28 unit sources sit in one common-centroid array, the output buffer's input pair, folding sources and nfet mirror are interleaved about a common centroid, and the reference buffer has a common-centroid pair and an interdigitated mirror load.
 

@@ -145,10 +145,10 @@ Every analog block is drawn and signed off alone on its extraction: the core, th
 |---|---|---|---|
 | biquad_core | 147,306 um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
 | tune_dac | 14,792 um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
-| miller_buffer | 10,437 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, four filter and nulling resistors as serpentines, MIM capacitors in one tier, a guard ring |
-| ref_buffer | 16,461 um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file |
+| miller_buffer | 9,435 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, four filter and nulling resistors as serpentines, the MIM capacitors and three resistors over and beside the pfet well, a guard ring |
+| ref_buffer | 10,456 um² | signoff/refbuf.toml | drawn by the same script from its own cell file, with its pfet well beside the nfet row and its MIM capacitors side by side above both |
 
-Each layout is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS (the run of the results table).
+Each layout is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS (the run of the results table). The areas are the bounding boxes of the drawn layouts (`CELL.area_um2`), for the two buffers from `signoff run signoff/buffer.toml` and `signoff run signoff/refbuf.toml` on their packed layouts.
 
 ![Core layout](biquad_core_layout.png)
 
