@@ -6,7 +6,7 @@ import klayout.db as db
 
 from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, LAYERS, PITCH, TRACK_W, Pen, columns,
                         common_centroid_pair, draw_pin, group, mim, mos, nm, place, read_cell, resistors,
-                        riser, ring, stack, units_of)
+                        riser, ring, stack, tap_band, units_of)
 
 OTA = read_cell("ota_ls")
 CORE = read_cell("biquad_core")
@@ -34,12 +34,30 @@ def ota(layout):
         n_row += pins
         x += GROUP_GAP
     n_right = x - GROUP_GAP
-    n_bottom = cell.bbox().bottom
 
-    # pfet row, mirrored so that its pads face the channel
+    # Resistor bank beside the nfet row in two halves, the second half in reverse, so that the legs of each
+    # mirror stay common centroid. The bank has an nwell of its own, tied to the rail, so its bodies stay on vdd.
     names = [n for n in OTA if n.startswith("XR")]
     order = ["XRAI1", "XRBI1", "XRAO1", "XRBO1", "XRBO2", "XRAO2", "XRBI2", "XRAI2"]
     order += [n for n in names if n not in order]
+    half = len(order) // 2
+    bank_x = n_right + GROUP_GAP + 1500
+    x = bank_x
+    for legs in (order[:half], order[half:]):
+        x, pins = resistors(pen_n, x, legs, OTA)
+        n_row += pins
+        x += 1000
+    bank_right = x - 1000
+    width = max(nm(OTA[name]["w"]) for name in order)
+    bottom = -600 - (len(order) - half - 1) * (width + 1000) - width
+    tap_band(pen_n, bank_x - 1200, bottom, bank_x - 600, -600, "n")
+    pen_n.cuts("mcon", bank_x - 1050, bottom + 150, bank_x - 750, -750, 170, 190)
+    pen_n.rect("met1", bank_x - 1200, bottom, bank_x + 1500, -600)
+    pen_n.rect("nwell", bank_x - 1500, bottom - 700, bank_right - PITCH * (len(order) - half + 1) + 500, 300)
+    n_right = bank_right
+    n_bottom = cell.bbox().bottom
+
+    # pfet row, mirrored so that its pads face the channel
     p_groups = [units_of(["XBA", "XBC", "XBP", "XBN", "XBB"], OTA),
                 units_of(["XMAI1", "XMAO1", "XMAO2", "XMAI2"], OTA),
                 units_of(["XSA", "XCASA", "XCASB", "XSB"], OTA),
@@ -60,20 +78,28 @@ def ota(layout):
         x, pins = group(pen_s, x, units)
         p_row += pins
         x += GROUP_GAP
-    x, pins = resistors(pen_s, x, order, OTA)
-    p_row += pins
-    p_right = x
+    p_right = x - GROUP_GAP
     p_depth = scratch.bbox().top
 
     # riser columns over both rows and the two ring taps
-    right = max(n_right, p_right)
-    ring_pins = [("vdd", 0, right, None, "ring_n", None), ("vss", 0, right, None, "ring_p", None)]
+    ring_pins = [("vdd", 0, p_right, None, "ring_n", None), ("vss", 0, n_right, None, "ring_p", None)]
     every = n_row + p_row + ring_pins
     chosen = columns([(pin[0], pin[1], pin[2]) for pin in every])
 
+    # Bypass caps in a row over the resistor bank, beyond the pfet well. The row moves right until no strap
+    # of theirs comes within a riser pitch of a riser, because the straps and the risers both cross the channel.
+    cap_pitch = max(nm(OTA[name]["w"]) for name in caps) + 3000
+    cap_x0 = p_right + 3900
+
+    def straps(start):
+        return [start + k * cap_pitch + offset for k, name in enumerate(caps)
+                for offset in (1000, nm(OTA[name]["w"]) - 1000)]
+
+    while any(abs(strap - x) < PITCH for strap in straps(cap_x0) for x in chosen.values()):
+        cap_x0 += 250
+    right = max(n_right, cap_x0 + (len(caps) - 1) * cap_pitch + nm(OTA[caps[-1]]["w"]))
+
     # channel tracks: the ports first, then the rest by left edge
-    cap_x0 = -3500 - len(caps) * (16000 + 3000)
-    cap_pitch = 16000 + 3000
     cap_nets = []
     for k, name in enumerate(caps):
         top, bottom = OTA[name]["nets"][:2]
@@ -86,7 +112,7 @@ def ota(layout):
         size = nm(OTA[name]["w"])
         spans.setdefault(bottom, []).append(x0 + 1000)
         spans.setdefault(top, []).append(x0 + size - 1000)
-    port_x = cap_x0 - 4500
+    port_x = -4500
     for net in PORTS:
         spans.setdefault(net, []).append(port_x)
     # The capacitor nets run the length of the channel. They take every other track, in an order that
@@ -121,19 +147,18 @@ def ota(layout):
     for units in p_groups:
         x, _ = group(pen_p, x, units)
         x += GROUP_GAP
-    resistors(pen_p, x, order, OTA)
     scratch.delete()
 
     # pfet well and its ring
-    well = (-1500, ring_n_y, right + 1500, p_y + p_depth + 1600)
+    well = (-1500, ring_n_y, p_right + 1500, p_y + p_depth + 1600)
     ring(pen_n, *well, "n")
     pen_n.rect("nwell", well[0] - 400, well[1] - 400, well[2] + 400, well[3] + 400)
 
-    # Bypass caps beside the pfet row, clear of the channel, so that no track passes under another net's plate.
+    # Bypass caps clear of the channel, so that no track passes under another net's plate.
     # A met3 strap drops from each bottom plate and a met4 strap from each top plate to its track.
+    y0 = channel_top + 2500
     for name, x0, top, bottom in cap_nets:
         size = nm(OTA[name]["w"])
-        y0 = channel_top + 2500
         pen_n.rect("met3", x0 - 200, y0 - 200, x0 + size + 200, y0 + size + 200)
         mim(pen_n, x0, y0, size, size)
         pen_n.rect("met3", x0 + 1000 - 250, track_y[bottom] - 250, x0 + 1000 + 250, y0)
@@ -143,7 +168,8 @@ def ota(layout):
         stack(pen_n, tab, track_y[top], 2, 4)
 
     # outer ring
-    outer = (cap_x0 - 3500, n_bottom - 1500, right + 3500, well[3] + 2000)
+    cap_top = y0 + max(nm(OTA[name]["w"]) for name in caps)
+    outer = (-3500, n_bottom - 1500, right + 3500, max(well[3] + 2000, cap_top + 1200))
     ring(pen_n, *outer, "p")
 
     # pins and risers
