@@ -28,33 +28,41 @@ def ota(layout):
     n_groups = [units_of(["XKA", "XKB", "XKN", "XKP", "XKC"], OTA), common_centroid_pair("XINA", "XINB", OTA),
                 units_of(["XSN", "XCASN"], OTA), units_of(["XNI1", "XNO1", "XNO2", "XNI2"], OTA),
                 units_of(["XCND"], OTA)]
+    starts = []
     for units in n_groups:
+        starts.append(x)
         x, pins = group(pen_n, x, units)
         placed |= {unit[0]["name"] for unit in units}
         n_row += pins
         x += GROUP_GAP
-    n_right = x - GROUP_GAP
 
-    # Resistor bank beside the nfet row in two halves, the second half in reverse, so that the legs of each
-    # mirror stay common centroid. The bank has an nwell of its own, tied to the rail, so its bodies stay on vdd.
+    # Resistor bank in two halves, the second in reverse, so that the legs of each mirror stay common centroid.
+    # It tucks under the last nfet group, one long narrow device, in an nwell of its own that the vdd rail
+    # ties, so that the resistor bodies stay on vdd.
     names = [n for n in OTA if n.startswith("XR")]
     order = ["XRAI1", "XRBI1", "XRAO1", "XRBO1", "XRBO2", "XRAO2", "XRBI2", "XRAI2"]
     order += [n for n in names if n not in order]
     half = len(order) // 2
-    bank_x = n_right + GROUP_GAP + 1500
-    x = bank_x
-    for legs in (order[:half], order[half:]):
-        x, pins = resistors(pen_n, x, legs, OTA)
-        n_row += pins
-        x += 1000
-    bank_right = x - 1000
+    drop = max(unit[0]["fw"] for unit in n_groups[-1]) + 1600
+    pen_r = Pen(cell, 0, -drop)
+    gap_x = starts[-1] - GROUP_GAP
+    bank_x = gap_x + 2800
     width = max(nm(OTA[name]["w"]) for name in order)
     bottom = -600 - (len(order) - half - 1) * (width + 1000) - width
-    tap_band(pen_n, bank_x - 1200, bottom, bank_x - 600, -600, "n")
-    pen_n.cuts("mcon", bank_x - 1050, bottom + 150, bank_x - 750, -750, 170, 190)
-    pen_n.rect("met1", bank_x - 1200, bottom, bank_x + 1500, -600)
-    pen_n.rect("nwell", bank_x - 1500, bottom - 700, bank_right - PITCH * (len(order) - half + 1) + 500, 300)
-    n_right = bank_right
+    x = bank_x
+    for legs in (order[:half], order[half:]):
+        tap_band(pen_r, x - 1200, bottom, x - 600, -600, "n")
+        pen_r.cuts("mcon", x - 1050, bottom + 150, x - 750, -750, 170, 190)
+        pen_r.rect("met1", x - 1200, bottom, x + 1500, -600)
+        x, pins = resistors(pen_r, x, legs, OTA)
+        for net, low, high, y, kind, data in pins:
+            if kind == "rail":
+                n_row.append((net, low, high, -drop - 1100, kind, -drop - 700))
+            else:
+                n_row.append((net, low, high, y - drop, kind, data))
+        x += 1500
+    n_right = x - 1500
+    pen_r.rect("nwell", bank_x - 1500, bottom - 700, n_right - PITCH * (len(order) - half + 1) + 500, 300)
     n_bottom = cell.bbox().bottom
 
     # pfet row, mirrored so that its pads face the channel
@@ -171,6 +179,9 @@ def ota(layout):
     cap_top = y0 + max(nm(OTA[name]["w"]) for name in caps)
     outer = (-3500, n_bottom - 1500, right + 3500, max(well[3] + 2000, cap_top + 1200))
     ring(pen_n, *outer, "p")
+
+    # The bank's nwell cuts the last nfet group off from the ring below, so a tap from the ring rises beside it.
+    tap_band(pen_n, gap_x + 300, outer[1] + 600, gap_x + 900, -600, "p")
 
     # pins and risers
     for index, pin in enumerate(every):
