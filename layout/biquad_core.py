@@ -72,7 +72,12 @@ def ota(layout):
                 units_of(["XMBI1", "XMBO1", "XMBO2", "XMBI2"], OTA),
                 units_of(["XCPD"], OTA)]
     placed |= set(order) | {unit[0]["name"] for units in p_groups for unit in units}
-    caps = [n for n in OTA if n.startswith("XC") and "cap_mim" in OTA[n]["model"]]
+
+    # Bypass caps from the pfet well outwards. The order sets the lengths of the mirror nodes' tracks, and the
+    # filter's supply rejection near its cutoff moves by up to a dB with it. This order gave the most.
+    names = [n for n in OTA if n.startswith("XC") and "cap_mim" in OTA[n]["model"]]
+    caps = [n for n in ["XCN", "XCB", "XCA", "XCT2", "XCT1"] if n in names]
+    caps += [n for n in names if n not in caps]
     placed |= set(caps)
     missing = set(OTA) - placed
     if missing:
