@@ -776,6 +776,79 @@ from 1 MHz to 1 GHz (vo 30.6 to 31.4 dB), 54 to 63 dB at 100 kHz, 70 to 80 uV
 of noise and 397 uA at tt. The extraction costs the buffer about 4 dB of its band
 figure against the schematic (34.0 to 35.5 dB); we have not split that loss by net.
 
+Packing the core
+----------------
+
+The drawn core was 554 × 266 um (147,306 um²), mostly because each OTA box
+held its five bypass units in a row beside the pfet well and its eight
+res_high_po legs at the far end of the pfet row, over an empty end of the
+nfet row. The bank now lies in that end of the nfet row as two halves of four
+legs, the second half in reverse order, so that the two legs of each mirror
+device keep one centroid. The bypass units take the bank's old place above
+the channel, beyond the pfet well. The bank keeps its bodies on vdd in an
+nwell of its own, which an n-tap at the head of each half ties to the vdd
+rail. The last nfet group is XCND alone, 0.42 um wide, so the bank drops
+under it and begins where the mirror group ends. The core is now 436 × 266 um
+(115,915 um², ``area_um2`` of ``signoff run signoff/core.toml`` on the drawn
+layout). Three failures came up on the way.
+
+Magic gave LU.2 on XCND (an n-diffusion more than 15 um from a p-tap). It
+grows a tap's reach around an nwell, not through it, so the bank's well cut
+XCND off from the ring below. A p-tap now rises from the ring between the
+mirror group and the bank.
+
+With one n-tap at the left end of the 104 um bank well, Magic reported the
+right half of that well as untapped (nwell.4). The flagged piece began at the
+same core x (157.28 um) for two different bank positions, so we take it that
+Magic checks this rule window by window. Each half now has its own tap.
+
+With the bypass units in cell-file order (XCT1, XCT2, XCA, XCB, XCN from the
+well outwards), vo's least supply rejection near the cutoff fell from 31.1 to
+29.6 dB at tt, under the 30 dB of psrr_wide_vo. The order sets the lengths of
+the mirror nodes' tracks, which run to their units, and so which tracks lie
+side by side. We tried nine orders
+(``signoff sim signoff/biquad.toml psrr --corner tt --samples 0 -j 1``,
+extracted):
+
+========================  ==================  ============
+Order from the well       vo least, dB        psrr_1m, dB
+========================  ==================  ============
+CT1 CT2 CA CB CN          29.63               42.94
+CT1 CT2 CN CB CA          30.15               43.98
+CN CT1 CT2 CB CA          30.62               44.76
+CN CB CA CT2 CT1          30.67               44.90
+CN CA CB CT2 CT1          30.46               44.34
+CB CN CA CT2 CT1          30.53               44.73
+CB CA CN CT2 CT1          30.30               44.25
+CA CN CB CT2 CT1          30.17               43.75
+CA CB CN CT2 CT1          30.13               43.80
+========================  ==================  ============
+
+We kept CN, CB, CA, CT2, CT1, which gives 30.67 dB against 31.13 dB before the
+packing. We have not traced the remaining 0.46 dB to a pair of tracks. The
+whole filter at tt before and after the packing (extracted, ``signoff sim
+signoff/biquad.toml BENCH --corner tt``, nominal figures):
+
+==========  ==================  ==========  ==========
+Bench       Figure              Before      After
+==========  ==================  ==========  ==========
+tune        fc_mhz              3.9887      4.0274
+tune        q                   0.7392      0.7422
+tune        step_pct            7.402       7.431
+stability   pm_ref_deg          109.56      109.58
+stability   pm_out_deg          65.88       65.88
+stopband    attenuation_db      45.71       46.07
+stopband    vo_attenuation_db   44.16       44.52
+psrr        psrr_100k_db        58.39       58.02
+psrr        psrr_1m_db          46.09       44.90
+psrr        psrr_least_db       30.21       30.01
+psrr        vo_psrr_least_db    31.13       30.67
+==========  ==================  ==========  ==========
+
+Magic numbers the devices of the redrawn core anew, so the mismatch rows meet
+the fixed seeds in a new order. output_offset, for one, reads 7.96 mV at tt
+after the packing against 10.52 mV before.
+
 Bench cost
 ----------
 

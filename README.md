@@ -113,11 +113,11 @@ The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at
 
 The plot shows the cutoff against code at each corner, from the same run's tune benches (extracted blocks). `make plots` redraws it.
 
-Every analog block is drawn by its own script and signed off alone on its extraction, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS. The areas are the `CELL.area_um2` figures of the run named above the table. The top cell that places the blocks as one macro is not drawn yet, and stands on signoff/pending.
+Every analog block is drawn by its own script and signed off alone on its extraction, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS. The areas are the `CELL.area_um2` figures of the run named above the table, except the core's, which is that of `signoff run signoff/core.toml` on the packed layout of 6f369f4. The top cell that places the blocks as one macro is not drawn yet, and stands on signoff/pending.
 
 | Block | Area | Configuration | Picture |
 |---|---|---|---|
-| biquad_core | 147,306 um² | signoff/core.toml | doc/biquad_core_layout.png |
+| biquad_core | 115,915 um² (436 × 266 um) | signoff/core.toml | doc/biquad_core_layout.png |
 | tune_dac | 14,792 um² | signoff/dac.toml | doc/tune_dac_layout.png |
 | miller_buffer | 10,437 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
 | ref_buffer | 16,461 um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |

@@ -143,7 +143,7 @@ Every analog block is drawn and signed off alone on its extraction: the core, th
 
 | Block | Area | Configuration | Drawn as |
 |---|---|---|---|
-| biquad_core | 147,306 um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
+| biquad_core | 115,915 um² (436 × 266 um, drawn layout of 6f369f4, `signoff run signoff/core.toml`) | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
 | tune_dac | 14,792 um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
 | miller_buffer | 10,437 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, four filter and nulling resistors as serpentines, MIM capacitors in one tier, a guard ring |
 | ref_buffer | 16,461 um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file |
