@@ -6,7 +6,7 @@ import klayout.db as db
 
 from primitives import (CHANNEL, GROUP_GAP, LABEL_LAYERS, LAYERS, PITCH, TRACK_W, Pen, columns,
                         common_centroid_pair, draw_pin, group, mim, mos, nm, place, read_cell, resistors,
-                        riser, ring, stack, units_of)
+                        riser, ring, stack, tap_band, units_of)
 
 OTA = read_cell("ota_ls")
 CORE = read_cell("biquad_core")
@@ -28,25 +28,56 @@ def ota(layout):
     n_groups = [units_of(["XKA", "XKB", "XKN", "XKP", "XKC"], OTA), common_centroid_pair("XINA", "XINB", OTA),
                 units_of(["XSN", "XCASN"], OTA), units_of(["XNI1", "XNO1", "XNO2", "XNI2"], OTA),
                 units_of(["XCND"], OTA)]
+    starts = []
     for units in n_groups:
+        starts.append(x)
         x, pins = group(pen_n, x, units)
         placed |= {unit[0]["name"] for unit in units}
         n_row += pins
         x += GROUP_GAP
-    n_right = x - GROUP_GAP
-    n_bottom = cell.bbox().bottom
 
-    # pfet row, mirrored so that its pads face the channel
+    # Resistor bank in two halves, the second in reverse, so that the legs of each mirror stay common centroid.
+    # It tucks under the last nfet group, one long narrow device, in an nwell of its own that the vdd rail
+    # ties, so that the resistor bodies stay on vdd.
     names = [n for n in OTA if n.startswith("XR")]
     order = ["XRAI1", "XRBI1", "XRAO1", "XRBO1", "XRBO2", "XRAO2", "XRBI2", "XRAI2"]
     order += [n for n in names if n not in order]
+    half = len(order) // 2
+    drop = max(unit[0]["fw"] for unit in n_groups[-1]) + 1600
+    pen_r = Pen(cell, 0, -drop)
+    gap_x = starts[-1] - GROUP_GAP
+    bank_x = gap_x + 2800
+    width = max(nm(OTA[name]["w"]) for name in order)
+    bottom = -600 - (len(order) - half - 1) * (width + 1000) - width
+    x = bank_x
+    for legs in (order[:half], order[half:]):
+        tap_band(pen_r, x - 1200, bottom, x - 600, -600, "n")
+        pen_r.cuts("mcon", x - 1050, bottom + 150, x - 750, -750, 170, 190)
+        pen_r.rect("met1", x - 1200, bottom, x + 1500, -600)
+        x, pins = resistors(pen_r, x, legs, OTA)
+        for net, low, high, y, kind, data in pins:
+            if kind == "rail":
+                n_row.append((net, low, high, -drop - 1100, kind, -drop - 700))
+            else:
+                n_row.append((net, low, high, y - drop, kind, data))
+        x += 1500
+    n_right = x - 1500
+    pen_r.rect("nwell", bank_x - 1500, bottom - 700, n_right - PITCH * (len(order) - half + 1) + 500, 300)
+    n_bottom = cell.bbox().bottom
+
+    # pfet row, mirrored so that its pads face the channel
     p_groups = [units_of(["XBA", "XBC", "XBP", "XBN", "XBB"], OTA),
                 units_of(["XMAI1", "XMAO1", "XMAO2", "XMAI2"], OTA),
                 units_of(["XSA", "XCASA", "XCASB", "XSB"], OTA),
                 units_of(["XMBI1", "XMBO1", "XMBO2", "XMBI2"], OTA),
                 units_of(["XCPD"], OTA)]
     placed |= set(order) | {unit[0]["name"] for units in p_groups for unit in units}
-    caps = [n for n in OTA if n.startswith("XC") and "cap_mim" in OTA[n]["model"]]
+
+    # Bypass caps from the pfet well outwards. The order sets the lengths of the mirror nodes' tracks, and the
+    # filter's supply rejection near its cutoff moves by up to a dB with it. This order gave the most.
+    names = [n for n in OTA if n.startswith("XC") and "cap_mim" in OTA[n]["model"]]
+    caps = [n for n in ["XCN", "XCB", "XCA", "XCT2", "XCT1"] if n in names]
+    caps += [n for n in names if n not in caps]
     placed |= set(caps)
     missing = set(OTA) - placed
     if missing:
@@ -60,20 +91,28 @@ def ota(layout):
         x, pins = group(pen_s, x, units)
         p_row += pins
         x += GROUP_GAP
-    x, pins = resistors(pen_s, x, order, OTA)
-    p_row += pins
-    p_right = x
+    p_right = x - GROUP_GAP
     p_depth = scratch.bbox().top
 
     # riser columns over both rows and the two ring taps
-    right = max(n_right, p_right)
-    ring_pins = [("vdd", 0, right, None, "ring_n", None), ("vss", 0, right, None, "ring_p", None)]
+    ring_pins = [("vdd", 0, p_right, None, "ring_n", None), ("vss", 0, n_right, None, "ring_p", None)]
     every = n_row + p_row + ring_pins
     chosen = columns([(pin[0], pin[1], pin[2]) for pin in every])
 
+    # Bypass caps in a row over the resistor bank, beyond the pfet well. The row moves right until no strap
+    # of theirs comes within a riser pitch of a riser, because the straps and the risers both cross the channel.
+    cap_pitch = max(nm(OTA[name]["w"]) for name in caps) + 3000
+    cap_x0 = p_right + 3900
+
+    def straps(start):
+        return [start + k * cap_pitch + offset for k, name in enumerate(caps)
+                for offset in (1000, nm(OTA[name]["w"]) - 1000)]
+
+    while any(abs(strap - x) < PITCH for strap in straps(cap_x0) for x in chosen.values()):
+        cap_x0 += 250
+    right = max(n_right, cap_x0 + (len(caps) - 1) * cap_pitch + nm(OTA[caps[-1]]["w"]))
+
     # channel tracks: the ports first, then the rest by left edge
-    cap_x0 = -3500 - len(caps) * (16000 + 3000)
-    cap_pitch = 16000 + 3000
     cap_nets = []
     for k, name in enumerate(caps):
         top, bottom = OTA[name]["nets"][:2]
@@ -86,7 +125,7 @@ def ota(layout):
         size = nm(OTA[name]["w"])
         spans.setdefault(bottom, []).append(x0 + 1000)
         spans.setdefault(top, []).append(x0 + size - 1000)
-    port_x = cap_x0 - 4500
+    port_x = -4500
     for net in PORTS:
         spans.setdefault(net, []).append(port_x)
     # The capacitor nets run the length of the channel. They take every other track, in an order that
@@ -121,19 +160,18 @@ def ota(layout):
     for units in p_groups:
         x, _ = group(pen_p, x, units)
         x += GROUP_GAP
-    resistors(pen_p, x, order, OTA)
     scratch.delete()
 
     # pfet well and its ring
-    well = (-1500, ring_n_y, right + 1500, p_y + p_depth + 1600)
+    well = (-1500, ring_n_y, p_right + 1500, p_y + p_depth + 1600)
     ring(pen_n, *well, "n")
     pen_n.rect("nwell", well[0] - 400, well[1] - 400, well[2] + 400, well[3] + 400)
 
-    # Bypass caps beside the pfet row, clear of the channel, so that no track passes under another net's plate.
+    # Bypass caps clear of the channel, so that no track passes under another net's plate.
     # A met3 strap drops from each bottom plate and a met4 strap from each top plate to its track.
+    y0 = channel_top + 2500
     for name, x0, top, bottom in cap_nets:
         size = nm(OTA[name]["w"])
-        y0 = channel_top + 2500
         pen_n.rect("met3", x0 - 200, y0 - 200, x0 + size + 200, y0 + size + 200)
         mim(pen_n, x0, y0, size, size)
         pen_n.rect("met3", x0 + 1000 - 250, track_y[bottom] - 250, x0 + 1000 + 250, y0)
@@ -143,8 +181,12 @@ def ota(layout):
         stack(pen_n, tab, track_y[top], 2, 4)
 
     # outer ring
-    outer = (cap_x0 - 3500, n_bottom - 1500, right + 3500, well[3] + 2000)
+    cap_top = y0 + max(nm(OTA[name]["w"]) for name in caps)
+    outer = (-3500, n_bottom - 1500, right + 3500, max(well[3] + 2000, cap_top + 1200))
     ring(pen_n, *outer, "p")
+
+    # The bank's nwell cuts the last nfet group off from the ring below, so a tap from the ring rises beside it.
+    tap_band(pen_n, gap_x + 300, outer[1] + 600, gap_x + 900, -600, "p")
 
     # pins and risers
     for index, pin in enumerate(every):
