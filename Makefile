@@ -37,11 +37,20 @@ test: setup model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, each with its wall and CPU time; a failing one does not stop the others
+# The biquad configuration takes most of the time, so the others run beside it, one after another on
+# two cores, and each one's output is printed once all have ended.
+SMALL_CONFIGS := $(filter-out biquad,$(CONFIGS))
 signoff: setup layout lef model
-	@status=0; for config in $(CONFIGS); do \
-	  TIMEFORMAT="signoff $$config: wall %R s, user %U s, system %S s"; \
-	  time signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs
+	@status=0; \
+	( TIMEFORMAT="signoff biquad: wall %R s, user %U s, system %S s"; \
+	  time signoff run signoff/biquad.toml -j $(JOBS) ) > build/logs/biquad.log 2>&1 & biquad=$$!; \
+	for config in $(SMALL_CONFIGS); do \
+	  ( TIMEFORMAT="signoff $$config: wall %R s, user %U s, system %S s"; \
+	    time signoff run signoff/$$config.toml -j 2 ) > build/logs/$$config.log 2>&1 || status=1; \
+	done; \
+	wait $$biquad || status=1; \
+	for config in $(CONFIGS); do cat build/logs/$$config.log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

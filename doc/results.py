@@ -10,13 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results begin: written by doc/results.py -->"
 END = "<!-- results end -->"
-CONFIGS = ["biquad", "core", "dac", "buffer", "refbuf"]
+CONFIGS = ["biquad", "core", "dac", "buffer", "refbuf", "top"]
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 # rows whose figure compares the model with the transistors
 SOURCES = {
     "model_agreement": "model against extracted",
     "ota_alone_vs_core": "schematic against extracted",
+    "top_area": "drawn layout",
 }
 
 
@@ -79,7 +80,9 @@ def bench_sources(config):
             if "deck" not in bench:
                 continue
             held = held_cells((ROOT / bench["deck"]).read_text(), cells)
-            if held and held <= drawn:
+            if held == {"gasket_biquad"} and held <= drawn:
+                sources[bench["name"]] = "whole extraction"
+            elif held and held <= drawn:
                 sources[bench["name"]] = "extracted"
             elif held & drawn:
                 sources[bench["name"]] = (f"extracted {', '.join(sorted(held & drawn))}, "

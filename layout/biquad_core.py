@@ -338,11 +338,14 @@ def main(path):
     edge = x // 2 + 1000
 
     # rows from the bottom: capacitor array, headers, lower OTAs, tails, upper OTAs
-    # The line down to the lower header passes the buses that rise to the upper one, so none may run under its via.
-    cap_x = -cap_width // 2
+    # The array sits flush with the east edge of the OTAs, which leaves the corner west of it free for
+    # the top cell's Cmid. The line down to the lower header passes the buses that rise to the upper
+    # one, so none may run under its via.
+    left_x, right_x = -edge - 1000 + ports["vdd"][0], edge + 1000 - ports["vdd"][0]
+    cap_x = right_x + ota_cell.bbox().right - cap_width
     low_net, high_net = sorted(headers, key=headers.get)
     while any(abs(gx + cap_x - line_x[low_net]) < 1600 for gx in cap_gaps[high_net]):
-        cap_x += 1000
+        cap_x -= 1000
     place(top, cap_cell, cap_x, 0)
 
     # The right OTAs sit higher by the height of the port tracks, so that their stubs and the left ones never meet.
@@ -351,7 +354,6 @@ def main(path):
     tail_y = lower_y + offset + outer[3] + 3000 - tail_box[1]
     tail_x = -(tail_box[0] + tail_box[2]) // 2
     upper_y = tail_y + tail_box[3] + 3000 - outer[1]
-    left_x, right_x = -edge - 1000 + ports["vdd"][0], edge + 1000 - ports["vdd"][0]
     rows = {1: (left_x, upper_y, True), 2: (right_x, upper_y + offset, False),
             3: (left_x, lower_y, True), 4: (right_x, lower_y + offset, False)}
     for k, (ox, oy, mirror) in rows.items():

@@ -24,13 +24,15 @@ WIRE = 400
 PITCH = 1000
 PIN_W = 800
 MARGIN = 1500
+# the blocks stand higher over the analog edge, so that vout can run east beneath the column
+SOUTH_MARGIN = 3000
 LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 BOUNDARY = (235, 4)
 
 # The analog edge runs west to east in this order; the code pins sit on the opposite edge, which faces
 # the digital core.
-SOUTH = ["vin", "vmid", "iref", "vout"]
-NORTH = ["en", "tune0", "tune1", "tune2", "tune3"]
+ANALOG = ["vin", "vmid", "iref", "vout"]
+DIGITAL = ["en", "tune0", "tune1", "tune2", "tune3"]
 
 # Shielded routes under the core's capacitor array, from the bottom: vmid, vin, vo, vref with a vss
 # line between each pair. The array's bottom plates are one vss sheet on met3 above them.
@@ -38,7 +40,9 @@ UNDER = ["vmid", "vin", "vo", "vref"]
 UNDER_PITCH = 1400
 
 # vertical lines in the gap between the core and the column, west to east
-GAP_LINES = ["itune", "vo", "vmid", "vref", "vout", "iref", "ibref", "ibout", "en", "vss", "vdd"]
+# vss sits between the signals and the bias lines, and en, which comes from the digital core, lies
+# beside vdd only
+GAP_LINES = ["itune", "vo", "vmid", "vref", "vout", "vss", "iref", "ibref", "ibout", "vdd", "en"]
 
 
 def ports_of(name):
@@ -147,7 +151,7 @@ def main(path):
 
     # core at the south-west, the capacitor array on the analog edge
     box = core.cell.bbox()
-    core.place(top, db.Trans(BAND + MARGIN - box.left, BAND + MARGIN - box.bottom))
+    core.place(top, db.Trans(BAND + MARGIN - box.left, BAND + SOUTH_MARGIN - box.bottom))
     core_box = core.box()
     base = core_box.bottom
     caps = core.children("gbq_caps")[0]
@@ -190,9 +194,10 @@ def main(path):
 
     crossings = {"south": [], "north": []}
 
-    # pins on the analog edge
+    # pins on the analog edge; iref rises on met3, so that vout can pass it on met2
     pin_x = {"vin": BAND + MARGIN + 1000, "vmid": cmid_x + cmid_box.width() // 2,
-             "iref": line["iref"], "vout": line["vout"]}
+             "iref": line["iref"], "vout": width - BAND - 3000}
+    y_vout = BAND + 1000
     under_y = {net: base + 2000 + (2 * k + 1) * UNDER_PITCH for k, net in enumerate(UNDER)}
     shields = [base + 2000 + 2 * k * UNDER_PITCH for k in range(len(UNDER) + 1)]
 
@@ -302,8 +307,8 @@ def main(path):
 
     # code pins down to the DAC's code lines; en also runs west above the DAC and down the gap
     y_en = max(core_top, dac.box().top) + 2400
-    pin_x.update({port: dac.pad(port)[0].x for port in NORTH})
-    for port in NORTH:
+    pin_x.update({port: dac.pad(port)[0].x for port in DIGITAL})
+    for port in DIGITAL:
         point, box = dac.pad(port)
         y = box.top - 300
         wire(pen, "met2", [(point.x, height - PIN_W // 2), (point.x, y)], PIN_W)
@@ -312,7 +317,7 @@ def main(path):
     stack(pen, line["en"], y_en, 2, 3)
 
     # the gap's vertical lines
-    ends = {"itune": [turns["itune"], y_itune], "iref": [base, turns["iref"]], "vout": [base] + taps["vout"],
+    ends = {"itune": [turns["itune"], y_itune], "iref": [base, turns["iref"]], "vout": [y_vout] + taps["vout"],
             "ibref": [turns["ibref"]] + taps["ibref"], "ibout": [turns["ibout"]] + taps["ibout"],
             "en": [y_en] + taps["en"], "vss": [VSS_RING[0] + 1300] + taps["vss"],
             "vdd": [height - VDD_RING[0] - 1100] + taps["vdd"]}
@@ -320,9 +325,9 @@ def main(path):
         ends[net] = [under_y[net]] + taps[net]
     for net, ys in ends.items():
         wire(pen, "met3", [(line[net], min(ys)), (line[net], max(ys))])
-    for net in ("iref", "vout"):
-        wire(pen, "met2", [(line[net], PIN_W // 2), (line[net], base)], PIN_W)
-        stack(pen, line[net], base, 2, 3)
+    wire(pen, "met3", [(line["iref"], PIN_W // 2), (line["iref"], base)], PIN_W)
+    wire(pen, "met2", [(line["vout"], y_vout), (pin_x["vout"], y_vout), (pin_x["vout"], BAND)])
+    stack(pen, line["vout"], y_vout, 2, 3)
     stack(pen, line["vss"], VSS_RING[0] + 1300, 3, 4)
     stack(pen, line["vdd"], height - VDD_RING[0] - 1100, 3, 4)
 
@@ -339,7 +344,7 @@ def main(path):
             straps.append(x)
 
     # ring ties from the taps' met1 to the met4 rings, clear of every wire that crosses them
-    crossing = [pin_x[port] for port in SOUTH + NORTH] + straps + [line["vss"], line["vdd"]]
+    crossing = [pin_x[port] for port in ANALOG + DIGITAL] + straps + [line["vss"], line["vdd"]]
     for (low, high), (tap_low, tap_high) in ((VDD_RING, N_TAP), (VSS_RING, P_TAP)):
         middle = (tap_low + tap_high) // 2
         for x in range(BAND, width - BAND, RING_VIAS):
@@ -351,10 +356,11 @@ def main(path):
             stack(pen, width - middle, y, 1, 4)
 
     # pins and labels
-    for port in SOUTH:
-        pen.rect("met2", pin_x[port] - PIN_W // 2, 0, pin_x[port] + PIN_W // 2, BAND)
-        labels["met2"].insert(db.Text(port, pin_x[port], PIN_W))
-    for port in NORTH:
+    for port in ANALOG:
+        layer = "met3" if port == "iref" else "met2"
+        pen.rect(layer, pin_x[port] - PIN_W // 2, 0, pin_x[port] + PIN_W // 2, BAND)
+        labels[layer].insert(db.Text(port, pin_x[port], PIN_W))
+    for port in DIGITAL:
         labels["met2"].insert(db.Text(port, pin_x[port], height - PIN_W))
     labels["met4"].insert(db.Text("vdd", width // 2, height - (VDD_RING[0] + VDD_RING[1]) // 2))
     labels["met4"].insert(db.Text("vss", width // 2, (VSS_RING[0] + VSS_RING[1]) // 2))
