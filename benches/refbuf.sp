@@ -35,7 +35,7 @@ XOTA4_XCT1 tail4 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XOTA4_XCT2 tail4 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * vref wiring, as in benches/wire_loads.inc
-Cwire vref 0 40f
+Cwire vref 0 78f
 
 * loop-gain probe: DC closed through L, AC injected through C
 Lref vref ref_inn 1G
