@@ -992,3 +992,64 @@ degrees (109.6 to 109.1 for ref_buffer, 65.9 to 66.0 for miller_buffer),
 ``stopband`` 45.71 dB and ``noise`` 76.70 uV before and after. The extracted
 wiring fell from 843.9 to 828.9 fF on ref_buffer and from 701.3 to 698.6 fF on
 miller_buffer (``signoff run`` of the buffer and refbuf configurations).
+
+The top cell
+------------
+
+layout/gasket_biquad.py reads the four drawn blocks from their GDS and places
+them as one macro of 610 x 286 um (174,714 um², ``area_um2`` of ``signoff
+run signoff/top.toml``). The core sits at the west with its capacitor array
+on the analog edge, which faces south. East of it a column holds the DAC on
+top, mirrored so that its code gates face the north edge, then ref_buffer and
+miller_buffer. Between the two runs a gap of eleven vertical met3 lines at
+1 um pitch, and every block's port is entered on met2 from that gap. Cmid's
+four units stand in the corner west of the array. vin, vmid, vo and vref run
+under the array on met2, below its vss sheet, with a vss line between each
+pair, and rise in the core's channel onto its lines. vdd on met4 over an
+n-well tap ring and vss on met4 over a p+ tap ring go round the whole IP,
+6.5 um deep in all.
+
+Six failures came up on the way:
+
+- Once the core was packed to 436 um, the corners beside its 340 um array were
+  48 um wide, and Cmid needs 65. The core now places its array flush with
+  the east edge of its OTAs, which leaves 97 um in the west corner. The core's
+  own rows did not move (``signoff run signoff/core.toml``, core_peaking
+  0.112 dB at ff_cold before and after).
+- Klayout gives a text's position as a vector, which a transformation does
+  not displace, so every port of a placed block came out at its own cell's
+  coordinates. The script now makes a point of it.
+- The vin label of the core lies inside the bounding box of the merged vss
+  polygon, because the channel's vss line joins the array's bottom plate. The
+  script took that box for vin's line and stretched vin down onto the vss
+  sheet. A label's shape is now the polygon that contains it.
+- The search for a free height at which to enter a block on met2 left out
+  every shape over the target's footprint, and so missed a wire of another
+  net drawn across it. The vdd and vss entries of both buffers landed at one
+  height and shorted. Only the block's shapes with a cut onto the target are
+  now left out, and the search stays within the target's span, after the
+  packed buffers' vdd strap became too short for the first height found.
+- An entry's via2 landed on a via2 of the block's own, which KLayout reads as
+  one via longer than 0.2 um (via2.1a_b). The landing now keeps 0.7 um from
+  the block's cuts.
+- Magic took the LEF's size from the drawn shapes, which start 0.4 um inside
+  the edge, and gave an origin of (0.4, -0.4). The cell now carries its
+  outline on the boundary layer (235/4), from which Magic takes the size.
+
+vout first left the column on its gap line, between vmid and iref on the
+analog edge. It now runs east on met2 under the column, between the p+ ring
+and the buffer's own ring, to a pin near the south-east corner, so that vin and
+vout stand at opposite ends of the edge. iref rises on met3 so that vout can
+pass it. The gap carries vss between the signal lines and the bias lines, and
+en, which comes from the digital core, lies beside vdd only.
+
+The whole extraction (``make parasitics`` on 927e44c) gives 9.1 fF from vdd and
+its ring to vout, against the 15 fF that the output's supply rejection budget
+allows, 0.07 fF from vin to vref, none from vin to vout and 10.2 fF from vin to
+vo. vin keeps most of that last coupling on its 105 um riser in the core's
+channel, where its neighbours are vx (7.8 fF) and the tail node of OTA3
+(3.8 fF), and no vss line fits between the channel's lines. vo carries the
+21 pF of C2, so 10 fF from vin is -66 dB there. The top cell's own wiring
+is 78 fF on vref, 67 fF on vo, 21 fF on vout, 37 fF on itune, 15 fF on ibref
+and 24 fF on ibout, which benches/wire_loads.inc now gives the biquad benches
+in place of the earlier estimates (40, 20, 50, 15, 15 and 15 fF).

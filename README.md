@@ -17,7 +17,7 @@ Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop
 
 | Cell | Ports | Contents |
 |---|---|---|
-| gasket_biquad | vdd vss vin vout vmid iref en tune0 tune1 tune2 tune3 | top level and Cmid, kit devices only; the benches add its estimated wire loads (benches/wire_loads.inc) |
+| gasket_biquad | vdd vss vin vout vmid iref en tune0 tune1 tune2 tune3 | top level and Cmid, kit devices only; drawn as the whole macro with its rings and pins; the biquad benches add its own wiring from the whole extraction (benches/wire_loads.inc) |
 | biquad_core | vdd vss vin vref vo itune | four ota_ls (OTA1 and OTA2 in parallel), C1 (6 units) and C2 (37 units), the tail diode; drawn |
 | ota_ls | vdd vss inp inn out ntail | level-shifter-mirror OTA, current out of `out` = gm (v(inp) − v(inn)) |
 | tail_diode | itune vss | the diode that the sixteen OTA tail units copy |
@@ -35,13 +35,13 @@ Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop
 | en | enable, active high; low stops every bias current (below 1 uA besides iref) |
 | tune0..tune3 | cutoff code, tune0 is the LSB |
 
-The circuits are hand-written SPICE in cells/, the benches plain ngspice decks in benches/. Each drawn block has one klayout.db script in layout/ (biquad_core.py, tune_dac.py, and buffers.py for both buffers), all on the device primitives of layout/primitives.py, and each script takes every device size from the block's cell file.
+The circuits are hand-written SPICE in cells/, the benches plain ngspice decks in benches/. Each drawn block has one klayout.db script in layout/ (biquad_core.py, tune_dac.py, and buffers.py for both buffers), all on the device primitives of layout/primitives.py, and each script takes every device size from the block's cell file. layout/gasket_biquad.py draws the top cell around the blocks' GDS: Cmid from the top level's cell file, the supply rings, the routes and the pins. The macro's views are the SPICE netlists in cells/, the GDS and the LEF abstract that make builds, the Verilog blackbox cells/gasket_biquad.v, the extracted netlist and the Verilog-A model of the OTA (doc/datasheet.md, Views).
 
 The datasheet for integrators is doc/datasheet.md: pins, operating conditions, the disabled state, the results table below, and the main curves.
 
 ## Results
 
-The table below is written by doc/results.py from the table.md that each signoff run leaves, and the datasheet holds the same table; the line above it names the run. "Extracted" means that every block the bench holds is the Magic extraction of its layout (capacitance only): the core, the tuning DAC and both buffers are drawn, while the top level is a schematic with Cmid and estimated wire loads (benches/wire_loads.inc) until the top cell is drawn. A row that names blocks says which are extracted and which are schematics, and "model against extracted" is the model filter against the transistor filter. The worst value over the corners that a row is judged at is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
+The table below is written by doc/results.py from the table.md that each signoff run leaves, and the datasheet holds the same table; the line above it names the run. "Extracted" means that every block the bench holds is the Magic extraction of its layout (capacitance only): the core, the tuning DAC and both buffers are drawn, and the top level is a schematic with Cmid and the top cell's own wiring from the whole extraction (benches/wire_loads.inc). "Whole extraction" means the flat extraction of the whole drawn macro, which the top configuration simulates. A row that names blocks says which are extracted and which are schematics, and "model against extracted" is the model filter against the transistor filter. The worst value over the corners that a row is judged at is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
 
 <!-- results begin: written by doc/results.py -->
 Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit e5336ee, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (18 minutes on eight cores and 94 CPU-minutes in all, of which the five configurations took 88). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
@@ -113,14 +113,19 @@ The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at
 
 The plot shows the cutoff against code at each corner, from the same run's tune benches (extracted blocks). `make plots` redraws it.
 
-Every analog block is drawn by its own script and signed off alone on its extraction, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS. The areas are the `CELL.area_um2` figures of the packed layouts. The top cell that places the blocks as one macro is not drawn yet, and stands on signoff/pending.
+The whole IP is one drawn macro, gasket_biquad, of 610.4 × 286.2 um (174,714 um² against the 200,000 um² row top_area). The core lies at the west with its capacitor array on the analog edge, and the tuning DAC, the reference buffer and the output buffer stand in a column to the east, the DAC on top with its code gates facing the digital edge. vin enters at the west end of the analog edge and runs to the core under the array's vss plate between vss lines, vout leaves at the east end, and vmid and iref lie between them. en and tune0..tune3 enter on the opposite edge. A vdd ring on met4 over an n-well tap ring and a vss ring on met4 over a p+ tap ring enclose it. The top configuration judges the macro on its flat extraction: DRC, LVS against the cells, the LEF abstract, top_psrr_100k, the stopband and the supply rejection to 1 GHz at five corners, the area, and a planted pin swap that LVS must catch. Its extraction gives 9.1 fF from vdd and its ring to vout and none from vin to vout (doc/datasheet.md, Layout).
+
+Every block is also drawn by its own script and signed off alone on its extraction, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS. The areas are the `CELL.area_um2` figures of the run of the results table.
 
 | Block | Area | Configuration | Picture |
 |---|---|---|---|
+| gasket_biquad | 174,714 um² (610 × 286 um) | signoff/top.toml | doc/gasket_biquad_layout.png |
 | biquad_core | 115,915 um² (436 × 266 um) | signoff/core.toml | doc/biquad_core_layout.png |
 | tune_dac | 14,792 um² | signoff/dac.toml | doc/tune_dac_layout.png |
 | miller_buffer | 9,435 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
 | ref_buffer | 10,456 um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |
+
+![Whole layout](doc/gasket_biquad_layout.png)
 
 The four OTAs of the core form a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring with its bypass and tail capacitors beside it. The sixteen tail units and their diode form one strip, common-centroid about the diode between the two rows of OTAs, and C1 and C2 share one array of 16.8 um units in a ring of dummies. The DAC's 28 unit sources sit in one common-centroid array, the output buffer's input pair, folding sources and nfet mirror are interleaved about a common centroid, and the reference buffer has a common-centroid pair and an interdigitated mirror load.
 
@@ -139,8 +144,11 @@ model/ota_ls.va is a Verilog-A model of ota_ls, compiled by OpenVAF. The `model`
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws every block, compiles the model, then runs every bench of signoff/biquad.toml once at tt on the drawn blocks' extractions and prints its figures (build/results.txt); it fails when a bench prints no figures, and a missed row is printed as such without stopping it |
-| `make check` | runs pytest on the measurement code, draws every block, runs `signoff run` whole on every configuration (biquad, core, dac, buffer, refbuf), then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
-| `make layout` | draws biquad_core, tune_dac, miller_buffer and ref_buffer into build/layout/; `make layout-png` redraws their pictures in doc/ |
+| `make check` | runs pytest on the measurement code, draws every block, runs `signoff run` whole on every configuration (biquad, core, dac, buffer, refbuf, top), then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
+| `make layout` | draws biquad_core, tune_dac, miller_buffer and ref_buffer, then the top cell gasket_biquad, into build/layout/; `make layout-png` redraws their pictures in doc/ |
+| `make lef` | writes the LEF abstract of the macro with Magic into build/lef/gasket_biquad.lef |
+| `make parasitics` | extracts the whole IP and the leaves and prints the top cell's own wiring on each net that benches/wire_loads.inc loads, and the couplings that the datasheet lists |
+| `make whole-extraction` | runs the tune, noise and thd benches on the whole extracted IP at the five corners into doc/whole_extraction.rst |
 | `make margins CORNER=ss_hot CODE=14` | lists VDS − VDSAT of every transistor of the whole circuit at one corner and code |
 | `make plots` | redraws doc/cutoff_vs_code.png from the tune runs of the last `signoff run signoff/biquad.toml` |
 | `make large-signal` | records gain and THD of 100 mVpp tones at 1, 2, 4 and 8 MHz at tt in doc/large_signal.rst |

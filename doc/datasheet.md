@@ -53,7 +53,7 @@ The integrator gm and so the cutoff rise by about 7 % a code. An integrator pick
 
 ## Results
 
-Every row of the specification and every row of the project's own is listed with its limit, its worst figure over the corners it is judged at, that corner, and what simulated it. "Extracted" means the Magic extraction (capacitance only) of every block the bench holds: the core, the tuning DAC and both buffers, with the top level as a schematic with Cmid and estimated wire loads. A row that names blocks says which are extracted and which are schematics. "Model against extracted" is the Verilog-A model filter against the extracted transistors. Mismatch rows run 10 fixed-seed samples. Stretch rows gate nothing. A row still unmet is shown as missed with its reason from signoff/pending.
+Every row of the specification and every row of the project's own is listed with its limit, its worst figure over the corners it is judged at, that corner, and what simulated it. "Extracted" means the Magic extraction (capacitance only) of every block the bench holds: the core, the tuning DAC and both buffers, with the top level as a schematic with Cmid and the top cell's own wiring taken from the whole extraction. "Whole extraction" means the flat extraction of the whole drawn macro, rings and routes included, which the top configuration simulates. A row that names blocks says which are extracted and which are schematics. "Model against extracted" is the Verilog-A model filter against the extracted transistors. Mismatch rows run 10 fixed-seed samples. Stretch rows gate nothing. A row still unmet is shown as missed with its reason from signoff/pending.
 
 <!-- results begin: written by doc/results.py -->
 Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit e5336ee, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (18 minutes on eight cores and 94 CPU-minutes in all, of which the five configurations took 88). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
@@ -139,16 +139,56 @@ model/ota_ls.va is a Verilog-A model of ota_ls for OpenVAF (`make model` builds 
 
 ## Layout
 
-Every analog block is drawn and signed off alone on its extraction: the core, the tuning DAC and both buffers. The top cell that places them as one macro is not drawn yet, so no GDS, LEF or Verilog view of the whole IP ships with this release.
+The whole IP is one macro of 610.4 × 286.2 um (174,714 um², the drawn layout's bounding box in the run of the results table), drawn by layout/gasket_biquad.py around the four drawn blocks. The core lies at the west with its capacitor array along the analog edge. The tuning DAC, the reference buffer and the output buffer stand in a column to the east, the DAC on top with its code gates facing the digital edge. Cmid's four units sit in the corner west of the array. A vdd ring on met4 over an n-well tap ring and a vss ring on met4 over a p+ tap ring enclose everything, 6.5 um deep. vin runs to the core under the array's vss plate, with a vss line on each side, and no code line crosses the signal path.
+
+![Whole layout](gasket_biquad_layout.png)
+
+The pins are labelled on metal in the top cell and are all at the cell's edge. The analog edge faces away from the digital core, with vin and vout at its two ends, and the code pins are on the opposite edge.
+
+| Pin | Edge | Position (um from the west edge) | Layer |
+|---|---|---|---|
+| vin | south | 9.0 | met2 |
+| vmid | south | 44.5 | met2 |
+| iref | south | 451.7 | met3 |
+| vout | south | 600.9 | met2 |
+| en | north | 489.2 | met2 |
+| tune0, tune1, tune2, tune3 | north | 504.0, 527.6, 551.2, 574.8 | met2 |
+| vdd | ring, outermost | 0.4 to 2.6 um inside the edge | met4 |
+| vss | ring, inside vdd's | 3.2 to 5.8 um inside the edge | met4 |
+
+The extracted couplings of the whole IP (`make parasitics`, capacitance only, on the layouts of the results table's run) are below. The output's supply-rejection budget allows at most 15 fF from vdd to vout.
+
+| From | To | Coupling |
+|---|---|---|
+| vin | vout | 0.00 fF |
+| vin | vref | 0.07 fF |
+| vin | vo | 10.2 fF |
+| vdd and its ring | vout | 9.1 fF |
+
+The top cell's own wiring, which is the whole extraction less what the blocks' extractions hold, loads vref with 78 fF, vo with 67 fF, vout with 21 fF, itune with 37 fF, ibref with 15 fF and ibout with 24 fF. The biquad configuration's benches add these to the blocks' extractions under the schematic top level (benches/wire_loads.inc), and the top configuration simulates the whole extraction itself.
+
+Every block is also drawn and signed off alone, each clean in Magic DRC and KLayout's DRC deck and matching its schematic in netgen LVS.
 
 | Block | Area | Configuration | Drawn as |
 |---|---|---|---|
-| biquad_core | 115,915 um² (436 × 266 um, drawn layout of 6f369f4, `signoff run signoff/core.toml`) | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
+| gasket_biquad | 174,714 um² | signoff/top.toml | the blocks, Cmid as 2 × 2 units, the supply rings, hand-placed routes, pins on two edges |
+| biquad_core | 115,915 um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
 | tune_dac | 14,792 um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
-| miller_buffer | 9,435 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, four filter and nulling resistors as serpentines, the MIM capacitors and three resistors over and beside the pfet well, a guard ring |
-| ref_buffer | 10,456 um² | signoff/refbuf.toml | drawn by the same script from its own cell file, with its pfet well beside the nfet row and its MIM capacitors side by side above both |
+| miller_buffer | 9,435 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, the filter and nulling resistors as serpentines, its capacitors in columns over the rows |
+| ref_buffer | 10,456 um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file, its pfet well beside the nfet row |
 
-Each layout is clean in Magic DRC and KLayout's DRC deck and matches its schematic in netgen LVS (the run of the results table). The areas are the bounding boxes of the drawn layouts (`CELL.area_um2`), for the two buffers from `signoff run signoff/buffer.toml` and `signoff run signoff/refbuf.toml` on their packed layouts.
+## Views
+
+| View | File | Built by |
+|---|---|---|
+| SPICE netlist (LVS schematic) | cells/gasket_biquad.spice and the block cells in cells/ | hand-written |
+| GDS | build/layout/gasket_biquad.gds | `make layout` |
+| LEF abstract | build/lef/gasket_biquad.lef | `make lef` (Magic) |
+| Verilog blackbox | cells/gasket_biquad.v, power pins under `USE_POWER_PINS` | hand-written |
+| Extracted netlist, flat, capacitance only | build/extracted/gasket_biquad.spice | `make parasitics` (`signoff extract`) |
+| Verilog-A model of the OTA | model/ota_ls.va, build/model/ota_ls.osdi | `make model` (OpenVAF) |
+
+GDS, LEF and the extracted netlist are built, never shipped from the repository.
 
 ![Core layout](biquad_core_layout.png)
 
