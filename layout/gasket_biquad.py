@@ -183,16 +183,13 @@ def main(path):
         raise SystemExit(f"Cmid {cmid_box} does not fit beside the capacitor array {caps}")
 
     # rings
-    for low, high in [N_WELL]:
-        for box in bands(width, height, low, high):
-            pen.rect("nwell", *box)
+    for box in bands(width, height, *N_WELL):
+        pen.rect("nwell", *box)
     ring(pen, N_TAP[0], N_TAP[0], width - N_TAP[0], height - N_TAP[0], "n", N_TAP[1] - N_TAP[0])
     ring(pen, P_TAP[0], P_TAP[0], width - P_TAP[0], height - P_TAP[0], "p", P_TAP[1] - P_TAP[0])
     for low, high in (VDD_RING, VSS_RING):
         for box in bands(width, height, low, high):
             pen.rect("met4", *box)
-
-    crossings = {"south": [], "north": []}
 
     # pins on the analog edge; iref rises on met3, so that vout can pass it on met2
     pin_x = {"vin": BAND + MARGIN + 1000, "vmid": cmid_x + cmid_box.width() // 2,
@@ -201,7 +198,7 @@ def main(path):
     under_y = {net: base + 2000 + (2 * k + 1) * UNDER_PITCH for k, net in enumerate(UNDER)}
     shields = [base + 2000 + 2 * k * UNDER_PITCH for k in range(len(UNDER) + 1)]
 
-    # vin: up the west side, east under Cmid and the array, up the core's channel onto its line
+    # vin: in at the west end, east under Cmid and the array, up the core's channel onto its line
     line_x = {}
     for net in ("vin", "vo", "vref", "itune", "vdd", "vss"):
         point, box = core.pad(net)
