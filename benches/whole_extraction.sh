@@ -38,7 +38,8 @@ done | xargs -P 3 -n 2 sh -c '
   echo "out. The lines below are signoff's own, unedited."
   echo
   echo "Made by \`\`make whole-extraction\`\` on $(date -u '+%Y-%m-%d %H:%M UTC') from revision"
-  echo "$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$(git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes')."
+  echo "$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$(git diff --quiet HEAD -- cells layout benches meas signoff model 2>/dev/null \
+    || echo ', with uncommitted changes to the design or its benches')."
   echo
 } > "$doc"
 
