@@ -250,12 +250,15 @@ they come from the schematic or the extraction.
    * - R3-5
      - Only the core was drawn, so the IP could not be placed as a macro.
      - serious
-     - tune_dac, miller_buffer and ref_buffer are drawn by short scripts on
-       one module of primitives, each with its own configuration, and every
-       bench of the biquad configuration simulates their extractions. The
-       top cell is not built yet and stands on ``signoff/pending``.
-     - ``signoff run`` on the dac, buffer and refbuf configurations (DRC, LVS,
-       extraction and their rows); the top configuration is not built yet.
+     - Every block is drawn by a short script on one module of primitives,
+       each with its own configuration, and layout/gasket_biquad.py draws the
+       whole IP as one macro around them, with its rings and pins. make lef
+       writes its LEF abstract with Magic, and cells/gasket_biquad.v is its
+       Verilog blackbox with the power pins under USE_POWER_PINS.
+     - ``signoff run signoff/top.toml`` (DRC, LVS, LEF, extraction, its rows
+       on the whole extraction and the pin-swap fault) in the clean-clone
+       run of RUNREF; ``tests/test_views.py`` holds the blackbox and the
+       layout's pins to the top level's ports.
    * - R3-6
      - A stopband row from 40 MHz has no margin even on an ideal response.
      - serious
@@ -270,10 +273,14 @@ they come from the schematic or the extraction.
        configuration's LVS schematic.
      - serious
      - cells/gasket_biquad.spice holds kit devices only. The loads are one
-       instance of benches/wire_loads.inc in each bench, with their values
-       unchanged until the top cell is drawn.
-     - pytest, ``tests/test_stability_wiring.py`` holds the stability bench's
-       loads to the fixture's nets. The top LVS is not built yet.
+       instance of benches/wire_loads.inc in each biquad bench, valued from
+       the top cell's own wiring: the whole extraction less the leaves'
+       extractions on each net (meas/parasitics.py, ``make parasitics``),
+       which counts nothing twice. The decks on the whole extraction take the
+       bench surroundings without them (benches/surroundings.inc).
+     - The top configuration's LVS passes on a clean tree, and its planted
+       pin swap (vmid and iref labels exchanged) fails it, in the clean-clone
+       run of RUNREF; pytest ``tests/test_parasitics.py``.
    * - R3-8
      - The Miller-capacitor fault patched the cell file with no build step, so
        once the buffer was drawn it could no longer be caught.
@@ -297,9 +304,15 @@ they come from the schematic or the extraction.
      - The top configuration's one row cannot be moved by its wiring, while
        coupling between routes of different blocks can move the stopband.
      - serious
-     - The stopband row will also run on the top configuration, with vin and
-       vout at opposite ends of the analog edge. Not built yet.
-     - Not built yet (``signoff/pending``, top).
+     - The stopband and the supply rejection to 1 GHz also run on the whole
+       extraction (own rows top_stopband and top_psrr_wide). vin and vout
+       stand at the two ends of the analog edge, 592 um apart, with vmid and
+       iref between, and vin runs under the capacitor array's vss plate
+       between vss lines. The extraction gives 0.00 fF from vin to vout,
+       0.07 fF to vref and 10.2 fF to vo (datasheet, Layout).
+     - ``top_stopband`` (43.0 dB at ff_cold) and ``top_psrr_wide`` (29.3 dB
+       at fs_cold) at five corners in the clean-clone run of RUNREF;
+       ``make parasitics`` for the coupling list.
    * - R5-1
      - Swept to 1 GHz, the drawn filter rejected the supply by 17 to 21 dB from
        1 to 10 MHz and only 3.4 to 7.1 dB from 10 MHz to 1 GHz. The output
@@ -339,10 +352,14 @@ they come from the schematic or the extraction.
      - The drawn leaves take 188,000 um² against the 200,000 um² row of the
        whole IP.
      - moderate
-     - Not done here: the leaves are packed with the top cell. The redrawn
-       output buffer fills about 36 % of its box, against 27 % before.
-     - The area row of the top configuration, not built yet
-       (``signoff/pending``, top).
+     - The leaves were packed first: the core from 147,306 to 115,915 um²
+       (its resistor bank moved into the empty end of the nfet row), the
+       buffers from 16,461 and 10,437 to 10,456 and 9,435 um² (capacitors in
+       columns over the rows). The core's array sits flush with its east
+       edge so that Cmid fits in the corner beside it. The whole IP is
+       174,714 um² with its rings.
+     - The own row top_area and each leaf's DRC, LVS and rows, in the
+       clean-clone run of RUNREF.
    * - R5-5
      - The results tables named a run of an older commit that ended SIGNOFF
        FAIL.
@@ -355,9 +372,13 @@ they come from the schematic or the extraction.
        filter short of it.
      - serious
      - Budgeted by parts: the buffer alone at least 26 dB (own row), vo at
-       least 30 dB (own stretch row, printed). The buffer keeps 29.8 dB at worst and vo 30.6 dB, and the filter 29.7 dB (run of 36d1a27). The coupling from vdd
-       into vout is judged on the top cell's extraction, not built yet.
-     - ``buffer_psrr_wide``, ``psrr_wide_vo``; top (``signoff/pending``).
+       least 30 dB (own stretch row, printed), and at most 15 fF from vdd into
+       vout, which the whole extraction gives as 9.1 fF (``make
+       parasitics``). The filter keeps 29.3 dB from 1 MHz to 1 GHz on the
+       drawn leaves and on the whole extraction alike.
+     - ``buffer_psrr_wide``, ``psrr_wide_vo``, ``psrr_wide`` and
+       ``top_psrr_wide`` in the clean-clone run of RUNREF; the coupling list
+       of the datasheet.
    * - R5-7
      - The buffer's benches fed ibias from an ideal source, hiding the DAC
        device's drain capacitance.

@@ -107,7 +107,7 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 
 The rows that the specification marks as extracted (cutoff, DC gain, peaking, supply rejection at 100 kHz, noise) run on the extracted blocks, as every bench that holds a drawn block does. ota_offset_mismatch reads 1.33 mV with the fixed seeds of this run and 2.06 mV over 100 samples, so σ is near 2 mV. The `ota` bench also prints the plan's own stretch targets for one OTA at code 8, of which the gain, the phase lag at 4 MHz, gm at code 15 and the gm ratio are missed (signoff/pending).
 
-The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at fs_cold, so four codes are spare at the slow end and three at the fast end. The supply current at tt is 397 uA at the best code (366 uA before the output buffer was redesigned for supply rejection) and 472 uA at code 15. The supply rejection from vdd to vout stays at least 29.7 dB from 1 MHz to 1 GHz at every corner (fs_cold), least near 5 MHz, where vo takes vref's ripple through the core's band-pass; the output buffer alone keeps 29.8 dB and was at 2.3 dB before. The output noise is 70 to 80 uV (145 uV before), and the stopband keeps at least 42.6 dB from 50 MHz to 1 GHz (ff_cold).
+The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 5 at sf_cold and 6 at fs_cold, so four codes are spare at the slow end and three at the fast end. The supply current at tt is 397 uA at the best code (366 uA before the output buffer was redesigned for supply rejection) and 472 uA at code 15. The supply rejection from vdd to vout stays at least 29.3 dB from 1 MHz to 1 GHz at every corner (fs_cold), least near 5 MHz, where vo takes vref's ripple through the core's band-pass; the output buffer alone keeps 30.3 dB and was at 2.3 dB before. The output noise is 71 to 80 uV (145 uV before), and the stopband keeps at least 43.0 dB from 50 MHz to 1 GHz (ff_cold). The top configuration judges the same rows on the whole extraction, rings and routes included, and finds 29.3 dB and 43.0 dB. The tune, noise and thd benches also run there at the five corners (`make whole-extraction`, doc/whole_extraction.rst): the cutoff, noise and THD agree with the biquad configuration's, whose top level carries the extracted wire loads, to within 0.6 kHz, 0.01 uV and 0.01 dB.
 
 ![Cutoff against tuning code](doc/cutoff_vs_code.png)
 

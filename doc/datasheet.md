@@ -45,7 +45,7 @@ With en low the tuning DAC stops every bias current: the OTA tails are held at v
 
 ## Tuning
 
-The integrator gm and so the cutoff rise by about 7 % a code. An integrator picks the code whose cutoff lies nearest 4 MHz at its own corner, for example by a one-time trim against a test tone. In the run below the search chose code 6 at tt, 11 at ss_hot, 3 at ff_cold, 6 at sf_cold and 6 at fs_cold.
+The integrator gm and so the cutoff rise by about 7 % a code. An integrator picks the code whose cutoff lies nearest 4 MHz at its own corner, for example by a one-time trim against a test tone. In the run below the search chose code 6 at tt, 11 at ss_hot, 3 at ff_cold, 5 at sf_cold and 6 at fs_cold.
 
 ![Cutoff against tuning code at five corners, extracted](cutoff_vs_code.png)
 
@@ -119,11 +119,11 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 
 ![Supply rejection against frequency at five corners, extracted](psrr_vs_frequency.png)
 
-Ripple on vdd from a neighbouring digital core is rejected by at least 29.7 dB from 1 MHz to 1 GHz at every corner (row psrr_wide), and by 54 dB or more at 100 kHz. The least rejection lies near 5 MHz, where the core passes vref's ripple to vo. The output buffer alone keeps at least 29.8 dB over the same band with its bias fed as the DAC feeds it (row buffer_psrr_wide).
+Ripple on vdd from a neighbouring digital core is rejected by at least 29.3 dB from 1 MHz to 1 GHz at every corner (row psrr_wide, and top_psrr_wide on the whole extraction), and by 53 dB or more at 100 kHz. The least rejection lies near 5 MHz, where the core passes vref's ripple to vo. The output buffer alone keeps at least 30.3 dB over the same band with its bias fed as the DAC feeds it (row buffer_psrr_wide).
 
 ![Output noise density at five corners, extracted](noise_density.png)
 
-Above the cutoff the response keeps at least 40 dB of attenuation up to 1 GHz (row stopband), so the monitor ADC that samples vout sees little to alias. The least attenuation lies at 50 MHz at every corner.
+Above the cutoff the response keeps at least 40 dB of attenuation up to 1 GHz (row stopband, and top_stopband on the whole extraction), so the monitor ADC that samples vout sees little to alias. The least attenuation lies at 50 MHz at every corner. The tune, noise and thd benches, run again on the whole extraction at the five corners, give the same cutoff, noise and THD to within 0.6 kHz, 0.01 uV and 0.01 dB (whole_extraction.rst, `make whole-extraction`).
 
 ![Stopband at the best code at five corners, extracted](stopband_vs_frequency.png)
 
