@@ -393,15 +393,32 @@ def model_filter(workdir, card):
     return model_top(workdir), f".include {card}\n.include {ROOT / 'model' / 'biquad_core_model.spice'}"
 
 
+def print_fit(reference, caps):
+    """The fitted OTA at the reference code against the OTAs in the core, and the core's capacitances."""
+    print(f"gm8_us = {reference['gm_low'] * 1e6:.2f}")
+    print(f"gm8_in_core_us = {reference['gm_in_core'] * 1e6:.2f}")
+    print(f"gm_alone_vs_core_pct = {abs(reference['gm_low'] / reference['gm_in_core'] - 1) * 100:.3f}")
+    print(f"lag8_deg = {reference['lag']:.3f}")
+    print(f"lag8_alone_deg = {reference['lag_alone']:.3f}")
+    print(f"c1_pf = {caps['vx'] * 1e12:.4f}")
+    print(f"c2_pf = {caps['vo'] * 1e12:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--fit-only", action="store_true",
+                        help="fit the card and print ota_ls alone against the OTAs in the core, without the filters")
+    args = parser.parse_args(argv)
 
     try:
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         workdir = Path(environment("SIGNOFF_DIR"))
         card, per_code, caps = fit_model(workdir, header, netlist)
+        if args.fit_only:
+            print(f"model card in {card}")
+            print_fit(per_code[REFERENCE_CODE], caps)
+            return 0
         transistor = filter_cutoffs(workdir, header, netlist, "transistor", ROOT / "cells" / "gasket_biquad.spice")
         top, preamble = model_filter(workdir, card)
         model = filter_cutoffs(workdir, header, netlist, "model", top, preamble)
@@ -416,14 +433,7 @@ def main(argv=None):
     for code in CODES:
         print(f"fc_transistor_code{code}_mhz = {transistor[code] / 1e6:.4f}")
         print(f"fc_model_code{code}_mhz = {model[code] / 1e6:.4f}")
-    reference = per_code[REFERENCE_CODE]
-    print(f"gm8_us = {reference['gm_low'] * 1e6:.2f}")
-    print(f"gm8_in_core_us = {reference['gm_in_core'] * 1e6:.2f}")
-    print(f"gm_alone_vs_core_pct = {abs(reference['gm_low'] / reference['gm_in_core'] - 1) * 100:.3f}")
-    print(f"lag8_deg = {reference['lag']:.3f}")
-    print(f"lag8_alone_deg = {reference['lag_alone']:.3f}")
-    print(f"c1_pf = {caps['vx'] * 1e12:.4f}")
-    print(f"c2_pf = {caps['vo'] * 1e12:.4f}")
+    print_fit(per_code[REFERENCE_CODE], caps)
     print(f"buffer_hd2_200mvpp_db = {buffer_hd2:.2f}")
     print(f"buffer_hd3_200mvpp_db = {buffer_hd3:.2f}")
     print(f"fc_error_pct = {error:.3f}")

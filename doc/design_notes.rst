@@ -1053,3 +1053,10 @@ channel, where its neighbours are vx (7.8 fF) and the tail node of OTA3
 is 78 fF on vref, 67 fF on vo, 21 fF on vout, 37 fF on itune, 15 fF on ibref
 and 24 fF on ibout, which benches/wire_loads.inc now gives the biquad benches
 in place of the earlier estimates (40, 20, 50, 15, 15 and 15 fF).
+
+The planted tail fault reruns its row at the five corners, and that row's
+figure came from the ``model`` bench, which fits the card and then runs the
+transistor and model filters at three codes, about 2.5 CPU-minutes a corner.
+The fit alone now runs as its own bench, ``fit`` (``benches/model.py
+--fit-only``, 48 s at tt), which gives ota_alone_vs_core, and the fault reruns
+only that. The ``model`` bench keeps model_agreement.
