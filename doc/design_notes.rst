@@ -1059,4 +1059,8 @@ figure came from the ``model`` bench, which fits the card and then runs the
 transistor and model filters at three codes, about 2.5 CPU-minutes a corner.
 The fit alone now runs as its own bench, ``fit`` (``benches/model.py
 --fit-only``, 48 s at tt), which gives ota_alone_vs_core, and the fault reruns
-only that. The ``model`` bench keeps model_agreement.
+only that. The ``model`` bench keeps model_agreement. The biquad
+configuration's two faults took 119 s of wall time in the clean-clone run of
+78f1698, against 321 s before in a local ``make signoff`` of 927e44c. That
+run of .ci/run took 15 minutes on eight cores and 85 CPU-minutes in all, the
+six configurations 78 of them (biquad 72, top 3.8).

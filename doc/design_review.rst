@@ -257,7 +257,7 @@ they come from the schematic or the extraction.
        Verilog blackbox with the power pins under USE_POWER_PINS.
      - ``signoff run signoff/top.toml`` (DRC, LVS, LEF, extraction, its rows
        on the whole extraction and the pin-swap fault) in the clean-clone
-       run of RUNREF; ``tests/test_views.py`` holds the blackbox and the
+       run of 78f1698; ``tests/test_views.py`` holds the blackbox and the
        layout's pins to the top level's ports.
    * - R3-6
      - A stopband row from 40 MHz has no margin even on an ideal response.
@@ -280,7 +280,7 @@ they come from the schematic or the extraction.
        bench surroundings without them (benches/surroundings.inc).
      - The top configuration's LVS passes on a clean tree, and its planted
        pin swap (vmid and iref labels exchanged) fails it, in the clean-clone
-       run of RUNREF; pytest ``tests/test_parasitics.py``.
+       run of 78f1698; pytest ``tests/test_parasitics.py``.
    * - R3-8
      - The Miller-capacitor fault patched the cell file with no build step, so
        once the buffer was drawn it could no longer be caught.
@@ -311,7 +311,7 @@ they come from the schematic or the extraction.
        between vss lines. The extraction gives 0.00 fF from vin to vout,
        0.07 fF to vref and 10.2 fF to vo (datasheet, Layout).
      - ``top_stopband`` (43.0 dB at ff_cold) and ``top_psrr_wide`` (29.3 dB
-       at fs_cold) at five corners in the clean-clone run of RUNREF;
+       at fs_cold) at five corners in the clean-clone run of 78f1698;
        ``make parasitics`` for the coupling list.
    * - R5-1
      - Swept to 1 GHz, the drawn filter rejected the supply by 17 to 21 dB from
@@ -359,7 +359,7 @@ they come from the schematic or the extraction.
        edge so that Cmid fits in the corner beside it. The whole IP is
        174,714 um² with its rings.
      - The own row top_area and each leaf's DRC, LVS and rows, in the
-       clean-clone run of RUNREF.
+       clean-clone run of 78f1698.
    * - R5-5
      - The results tables named a run of an older commit that ended SIGNOFF
        FAIL.
@@ -377,7 +377,7 @@ they come from the schematic or the extraction.
        parasitics``). The filter keeps 29.3 dB from 1 MHz to 1 GHz on the
        drawn leaves and on the whole extraction alike.
      - ``buffer_psrr_wide``, ``psrr_wide_vo``, ``psrr_wide`` and
-       ``top_psrr_wide`` in the clean-clone run of RUNREF; the coupling list
+       ``top_psrr_wide`` in the clean-clone run of 78f1698; the coupling list
        of the datasheet.
    * - R5-7
      - The buffer's benches fed ibias from an ideal source, hiding the DAC
@@ -406,8 +406,12 @@ they come from the schematic or the extraction.
    * - R5-10
      - The top cell and the variant would take CI past 30 minutes.
      - moderate
-     - Not mended beyond R5-3. The five configurations take 77.5 to 88.2
-       CPU-minutes and 14 to 15 minutes of wall time (runs of 36d1a27 and
-       e5336ee), which leaves the top and the variant about 110 CPU-minutes and
-       15 minutes within the aim; the model bench is the next cost to cut.
-     - .ci/run's printed times, in each change that adds a configuration.
+     - The top configuration added 3.8 CPU-minutes. make signoff runs the
+       small configurations beside the biquad one, and the planted tail fault
+       reruns the OTA fit alone (bench ``fit``) rather than the model filters,
+       which took the biquad configuration's two faults from 321 s (a local
+       make signoff of 927e44c) to 119 s. The six configurations took
+       78 CPU-minutes and the whole of CI 15 minutes on eight cores and
+       85 CPU-minutes, which leaves the variant about 15 minutes and 115
+       CPU-minutes within the aim.
+     - .ci/run's printed times in the clean-clone run of 78f1698.

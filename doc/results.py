@@ -58,12 +58,15 @@ def drawn_cells(config):
 
 
 def held_cells(text, cells):
-    """The cells that a netlist instantiates, and those of the top level where it includes it."""
+    """The cells that a netlist instantiates, in itself and in the bench files it includes, and those of
+    the top level where it includes it."""
     held = set()
     for line in text.splitlines():
         words = [word for word in line.split("$")[0].split() if "=" not in word]
         if len(words) > 1 and words[0][0] in "xX" and words[-1] in cells:
             held.add(words[-1])
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("benches/"):
+            held |= held_cells((ROOT / words[1]).read_text(), cells)
     if "cells/gasket_biquad.spice" in text:
         held |= held_cells((ROOT / "cells" / "gasket_biquad.spice").read_text(), cells)
     return held
@@ -80,7 +83,7 @@ def bench_sources(config):
             if "deck" not in bench:
                 continue
             held = held_cells((ROOT / bench["deck"]).read_text(), cells)
-            if held == {"gasket_biquad"} and held <= drawn:
+            if "gasket_biquad" in held & drawn:
                 sources[bench["name"]] = "whole extraction"
             elif held and held <= drawn:
                 sources[bench["name"]] = "extracted"

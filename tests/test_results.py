@@ -86,3 +86,21 @@ deck = "benches/tune.sp"
 
 def test_cells_named_only_in_cell_entries_count():
     assert results.bench_sources(ROOT / "signoff" / "core.toml")["core"] == "extracted"
+
+
+def test_a_drawn_top_level_is_the_whole_extraction(tmp_path):
+    assert results.bench_sources(ROOT / "signoff" / "top.toml")["top"] == "whole extraction"
+    config = tmp_path / "leaves.toml"
+    config.write_text('''[[cell]]
+name = "gasket_biquad"
+layout = ""
+
+[[cell]]
+name = "biquad_core"
+layout = "build/layout/biquad_core.gds"
+
+[[bench]]
+name = "top"
+deck = "benches/top.sp"
+''')
+    assert results.bench_sources(config)["top"] == "extracted biquad_core, schematic gasket_biquad"

@@ -1,6 +1,6 @@
 # gasket-biquad
 
-gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130 for an optical-link transceiver. It band-limits the received-power and diagnostics path ahead of a monitor ADC. A 4-bit code trims its Butterworth cutoff to 4 MHz within 5 % at every corner. It runs from one supply of 1.1 V to 1.3 V over 0 °C to 70 °C, and because it sits beside a SerDes digital core, supply rejection is its most important figure.
+gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130 for an optical-link transceiver. It band-limits the received-power and diagnostics path ahead of a monitor ADC. A 4-bit code trims its Butterworth cutoff to 4 MHz within 5 % at every corner. It runs from one supply of 1.1 V to 1.3 V over 0 °C to 70 °C, and because it sits beside a SerDes digital core, supply rejection is its most important figure. It ships as one drawn macro of 0.175 mm² with its LEF abstract and a Verilog blackbox, for a chip team to place.
 
 Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. OTA1 and OTA2 sit in parallel on (vin, vo), so each sees only the error between input and output. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage Miller buffers drive the 1 pF output load and the core's mid-rail reference, each designed for its own load. The output buffer has a folded-cascode first stage and an nfet output device against a pfet load whose gate is held to vdd, so neither its second stage nor its compensation capacitor follows the supply, and the filter keeps about 30 dB of supply rejection up to 1 GHz. The reference buffer keeps cascode compensation with a small second stage for its gate load.
 
@@ -44,47 +44,47 @@ The datasheet for integrators is doc/datasheet.md: pins, operating conditions, t
 The table below is written by doc/results.py from the table.md that each signoff run leaves, and the datasheet holds the same table; the line above it names the run. "Extracted" means that every block the bench holds is the Magic extraction of its layout (capacitance only): the core, the tuning DAC and both buffers are drawn, and the top level is a schematic with Cmid and the top cell's own wiring from the whole extraction (benches/wire_loads.inc). "Whole extraction" means the flat extraction of the whole drawn macro, which the top configuration simulates. A row that names blocks says which are extracted and which are schematics, and "model against extracted" is the model filter against the transistor filter. The worst value over the corners that a row is judged at is given with the corner where it occurs. Mismatch rows run 10 fixed-seed samples at tt unless they name another corner.
 
 <!-- results begin: written by doc/results.py -->
-Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf) of commit e5336ee, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (18 minutes on eight cores and 94 CPU-minutes in all, of which the five configurations took 88). Every block that a bench holds is extracted unless the row says otherwise. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer and refbuf
+Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf, top) of commit 78f1698, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (15 minutes on eight cores and 85 CPU-minutes in all, of which the six configurations took 78). Every block that a bench holds is extracted unless the row says otherwise, and the top configuration's rows are judged on the whole extraction. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer, refbuf and top
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 39.175 dB | tt | extracted | met |
-| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 34.716 dB | ff_cold | extracted | met |
-| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.0947 MHz | sf_cold | extracted | met |
-| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.4924 % | ff_cold | extracted | met |
+| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 38.932 dB | tt | extracted | met |
+| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 34.558 dB | ff_cold | extracted | met |
+| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.1159 MHz | ff_cold | extracted | met |
+| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.5143 % | ff_cold | extracted | met |
 | dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.018132 dB | ss_hot | extracted | met |
-| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.047903 dB | ff_cold | extracted | met |
-| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 54.027 dB | fs_cold | extracted | met |
-| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 45.811 dB | fs_cold | extracted | met (stretch) |
-| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -58.671 dBc | fs_cold | extracted | met |
-| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.121 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
-| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 79.59 uV | ss_hot | extracted | met |
-| pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 104.86 deg | fs_cold | extracted | met |
-| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 61.663 deg | ff_cold | extracted | met |
-| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.896 us | ss_hot | extracted | met |
+| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.052861 dB | ff_cold | extracted | met |
+| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 53.871 dB | fs_cold | extracted | met |
+| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 44.646 dB | fs_cold | extracted | met (stretch) |
+| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -58.674 dBc | fs_cold | extracted | met |
+| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.113 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
+| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 79.742 uV | ss_hot | extracted | met |
+| pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 104.35 deg | fs_cold | extracted | met |
+| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 62.001 deg | ff_cold | extracted | met |
+| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.898 us | ss_hot | extracted | met |
 | supply_current: Supply current at the best code | at most 600 uA | 396.77 uA | tt | extracted | met |
-| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 1.915 % | fs_cold | model against extracted | met |
-| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 3.9105 MHz | tt sample 9 | extracted | met |
-| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.044498 dB | tt sample 7 | extracted | met |
-| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.02613 dB | tt sample 5 | extracted | met |
-| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 51.466 dB | tt sample 4 | extracted | met |
-| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -59.809 dBc | tt sample 2 | extracted | met |
-| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 42.619 dB | ff_cold | extracted | met |
-| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.8972 % | tt sample 5 | extracted | met |
-| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.75508 | ff_cold | extracted | met |
-| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.056918 dB | ff_cold sample 6 | extracted | met |
-| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -47.834 dBc | fs_cold sample 2 | extracted | met |
+| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 2.026 % | fs_cold | model against extracted | met |
+| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 3.9141 MHz | tt sample 1 | extracted | met |
+| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.055224 dB | tt sample 4 | extracted | met |
+| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.072168 dB | tt sample 10 | extracted | met |
+| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 50.351 dB | tt sample 8 | extracted | met |
+| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -60.494 dBc | tt sample 8 | extracted | met |
+| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 43.029 dB | ff_cold | extracted | met |
+| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.7389 % | tt sample 5 | extracted | met |
+| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.75664 | ff_cold | extracted | met |
+| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.13898 dB | ff_cold sample 10 | extracted | met |
+| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -48.254 dBc | fs_cold sample 8 | extracted | met |
 | pair_vgs: Input pair VGS at the 0.6 V common mode, code 8, fs_cold | at most 0.4 V | 0.50557 V | fs_cold | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 0.506 V at fs_cold against 0.40 V; a shorter pair gains nothing, a doubled pair 25 mV and a fifth less tail current 10 mV (three attempts in the design notes); THD at fs_cold with mismatch is met |
-| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 54.027 dB | fs_cold | extracted | met (stretch) |
-| psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code | at least 20 dB | 29.668 dB | fs_cold | extracted | met |
-| psrr_wide_vo: Least supply rejection from vdd to vo, 1 MHz to 1 GHz, the core's share of the output's budget | at least 30 dB | 30.601 dB | fs_cold | extracted | met (stretch) |
-| noise_budget: Integrated output noise, 10 kHz to 10 MHz, within the filter's own budget | at most 100 uV | 79.59 uV | ss_hot | extracted | met |
-| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.52 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.5 mV at 3 sigma over ten samples at tt (stretch, at most 10; 10.9 mV before the output buffer's redesign and 13.1 mV before the tail capacitors, each of which met the fixed seeds in a new device order); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
+| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 53.871 dB | fs_cold | extracted | met (stretch) |
+| psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code | at least 20 dB | 29.262 dB | fs_cold | extracted | met |
+| psrr_wide_vo: Least supply rejection from vdd to vo, 1 MHz to 1 GHz, the core's share of the output's budget | at least 30 dB | 30.122 dB | fs_cold | extracted | met (stretch) |
+| noise_budget: Integrated output noise, 10 kHz to 10 MHz, within the filter's own budget | at most 100 uV | 79.742 uV | ss_hot | extracted | met |
+| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 11.371 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 11.4 mV at 3 sigma over ten samples at tt (stretch, at most 10; between 7.96 and 13.1 mV as each redrawn layout met the fixed seeds in a new device order: 10.5 mV before the blocks were packed, 10.9 mV before the output buffer's redesign, 13.1 mV before the tail capacitors); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
 | powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01708 uA | fs_cold | extracted | met |
 | powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.94756 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
 | powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.27115 uA | ff_cold temp=70 | extracted | met |
 | supply_code15: Supply current at code 15, the highest | at most 600 uA | 472.24 uA | tt | extracted | met (stretch) |
-| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 55.079 dB | fs_cold | extracted | met |
+| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 55.06 dB | fs_cold | extracted | met |
 | ota_supply: OTA input-referred supply sensitivity at 100 kHz, code 8 | at most 2.5 mV/V | 0.29448 mV/V | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met |
 | ota_gain: OTA DC gain, gm times output resistance, code 8 | at least 52 dB | 47.35 dB | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
 | ota_phase_lag: Phase lag of the OTA transconductance at 4 MHz, code 8 | at most 8 deg | 9.9236 deg | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
@@ -94,15 +94,19 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 | ota_offset: OTA output offset current with no mismatch, code 8 | at least -50, at most 50 nA | 48.802 nA | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met (stretch) |
 | ota_offset_mismatch: Sigma of one OTA's input-referred offset, with mismatch, code 8 | at most 0.45 mV | 1.3277 mV | tt, sigma of 10 samples | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 1.33 mV sigma of one OTA's input offset at tt with the fixed seeds (0.90 mV before the tail capacitors moved the device order; 2.06 mV over 100 samples) against 0.45 mV; five attempts in the design notes (attempts on the OTA's random offset) reach 0.51 mV at best, with every device at four times its area and 19.5 to 22 degrees of lag at 4 MHz; the pfet mirrors carry 62 % of the variance and their poles set the lag |
 | ota_alone_vs_core: gm of ota_ls alone against the OTAs in the drawn core, code 8 | at most 2 % | 0.629 % | fs_cold | schematic against extracted | met |
-| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.097563 dB | ff_cold | extracted | met |
+| core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.11223 dB | ff_cold | extracted | met |
 | dac_step: Largest step of itune between adjacent codes, extracted DAC into the tail diode | at most 8 % | 7.7741 % | sf_cold | extracted | met |
-| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 61.221 deg | ff_cold | extracted | met |
-| buffer_psrr_wide: Least supply rejection of the buffer in unity gain, 1 MHz to 1 GHz, with 1 pF, its vout wiring and the DAC's bias copy | at least 26 dB | 29.839 dB | ss_hot | extracted | met |
-| buffer_gain_margin: Gain margin of the buffer's loop with 1 pF, its vout wiring and the DAC's bias copy | at least 10 dB | 11.969 dB | ff_cold | extracted | met |
-| buffer_noise: Output noise of the buffer in unity gain, 10 kHz to 10 MHz, with the DAC's bias copy | at most 60 uV | 48.419 uV | ss_hot | extracted | met (stretch) |
-| refbuf_pm: Phase margin of the extracted reference buffer with the vref gates of OTA3 and OTA4 and its vref wiring | at least 55 deg | 104.74 deg | fs_cold | extracted | met |
-| refbuf_peaking: Closed-loop peaking from the buffer's input to vref, 1 MHz to 1 GHz, with the vref gates of OTA3 and OTA4 and its vref wiring | at most 1 dB | -0.14533 dB | sf_cold | extracted | met |
-| refbuf_gain_margin: Gain margin of the reference buffer's loop with the vref gates of OTA3 and OTA4 and its vref wiring | at least 10 dB | 14.919 dB | sf_cold | extracted | met |
+| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 61.56 deg | ff_cold | extracted | met |
+| buffer_psrr_wide: Least supply rejection of the buffer in unity gain, 1 MHz to 1 GHz, with 1 pF, its vout wiring and the DAC's bias copy | at least 26 dB | 30.266 dB | ss_hot | extracted | met |
+| buffer_gain_margin: Gain margin of the buffer's loop with 1 pF, its vout wiring and the DAC's bias copy | at least 10 dB | 12.132 dB | ff_cold | extracted | met |
+| buffer_noise: Output noise of the buffer in unity gain, 10 kHz to 10 MHz, with the DAC's bias copy | at most 60 uV | 48.407 uV | ss_hot | extracted | met (stretch) |
+| refbuf_pm: Phase margin of the extracted reference buffer with the vref gates of OTA3 and OTA4 and its vref wiring | at least 55 deg | 104.2 deg | fs_cold | extracted | met |
+| refbuf_peaking: Closed-loop peaking from the buffer's input to vref, 1 MHz to 1 GHz, with the vref gates of OTA3 and OTA4 and its vref wiring | at most 1 dB | -0.26167 dB | ff_cold | extracted | met |
+| refbuf_gain_margin: Gain margin of the reference buffer's loop with the vref gates of OTA3 and OTA4 and its vref wiring | at least 10 dB | 14.923 dB | sf_cold | extracted | met |
+| top_psrr_100k: Supply to output rejection at 100 kHz at the best code, whole IP extracted | at least 30 dB | 53.861 dB | fs_cold | whole extraction | met |
+| top_stopband: Least attenuation from 50 MHz to 1 GHz at the best code, whole IP extracted | at least 40 dB | 43.017 dB | ff_cold | whole extraction | met |
+| top_psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code, whole IP extracted | at least 20 dB | 29.27 dB | fs_cold | whole extraction | met |
+| top_area: Area of the whole IP, rings included | at most 200000 um2 | 1.7471e+05 um2 | the bounding box of gasket_biquad | drawn layout | met |
 <!-- results end -->
 
 The rows that the specification marks as extracted (cutoff, DC gain, peaking, supply rejection at 100 kHz, noise) run on the extracted blocks, as every bench that holds a drawn block does. ota_offset_mismatch reads 1.33 mV with the fixed seeds of this run and 2.06 mV over 100 samples, so σ is near 2 mV. The `ota` bench also prints the plan's own stretch targets for one OTA at code 8, of which the gain, the phase lag at 4 MHz, gm at code 15 and the gm ratio are missed (signoff/pending).
