@@ -1,6 +1,6 @@
 buffer_pm: loop gain of the output buffer alone in unity gain with its real load and bias
-* The loop is opened at the inverting input: DC closes through Lfb, and the AC test
-* signal enters through Cinject, so the operating point is the closed loop's.
+* A double-injection probe at the inverting input (meas/loop_gain.py) keeps the input gate
+* on the output as a load, as in the filter.
 .include benches/dac_bias.inc
 
 Vdd vdd 0 {vdd}
@@ -16,33 +16,17 @@ Xwires 0 0 0 out 0 0 0 wire_loads
 Cload out 0 1p
 
 * loop-gain probe
-Lfb out inn 1G
-Cinject inject inn 1
-Vprobe inject 0 dc 0 ac 1
+Vprobe inn out dc 0 ac 1
+Iprobe 0 out dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 100 1k 10G
-let loop = -v(out)/v(inn)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity when loop_db=0 fall=1
-meas ac unity_deg find loop_deg at=unity
-let pm = 180 + unity_deg
-let gbw = unity/1e6
-echo "pm_deg = $&pm"
-echo "gbw_mhz = $&gbw"
-
-* The gain margin is the least distance below 0 dB wherever the phase lies beyond -180 deg.
-let deepest = vecmin(loop_deg)
-if deepest > -180
-  echo "note: the loop phase stays above -180 deg up to 10 GHz, so the margin is read at 10 GHz"
-  echo "note: it is a lower bound while the loop gain keeps falling"
-  let gain_margin_db = -loop_db[length(loop_db) - 1]
-else
-  let beyond = loop_deg le -180
-  let gain_beyond = loop_db*beyond - 1000*(1 - beyond)
-  let gain_margin_db = -vecmax(gain_beyond)
-end
-echo "gain_margin_db = $&gain_margin_db"
+wrdata loop_voltage.txt v(out) v(inn)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 100 1k 10G
+wrdata loop_current.txt i(vprobe)
 .endc
 .end

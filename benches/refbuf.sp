@@ -37,10 +37,10 @@ XOTA4_XCT2 tail4 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * vref wiring, as in benches/wire_loads.inc
 Cwire vref 0 78f
 
-* loop-gain probe: DC closed through L, AC injected through C
-Lref vref ref_inn 1G
-Cref ref_inject ref_inn 1
-Vref_probe ref_inject 0 dc 0 ac 1
+* loop-gain probe at the inverting input (meas/loop_gain.py), which keeps the buffer's own
+* input gate on vref as a load
+Vprobe ref_inn vref dc 0 ac 1
+Iprobe 0 vref dc 0 ac 0
 
 .control
 op
@@ -48,32 +48,17 @@ let idd_ua = -i(vdd)*1e6
 echo "idd_ua = $&idd_ua"
 
 * loop gain
+set wr_singlescale
+set wr_vecnames
 ac dec 100 1k 1G
-let loop = -v(vref)/v(ref_inn)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac unity when loop_db=0 fall=1
-meas ac unity_phase find loop_deg at=unity
-let pm_deg = 180 + unity_phase
-echo "pm_deg = $&pm_deg"
+wrdata loop_voltage.txt v(vref) v(ref_inn)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 100 1k 1G
+wrdata loop_current.txt i(vprobe)
 
-* The gain margin is the least distance below 0 dB wherever the phase lies beyond -180 deg.
-let deepest = vecmin(loop_deg)
-if deepest > -180
-  echo "note: the loop phase stays above -180 deg up to 1 GHz, so the margin is read at 1 GHz"
-  echo "note: it is a lower bound while the loop gain keeps falling"
-  let gain_margin_db = -loop_db[length(loop_db) - 1]
-else
-  let beyond = loop_deg le -180
-  let gain_beyond = loop_db*beyond - 1000*(1 - beyond)
-  let gain_margin_db = -vecmax(gain_beyond)
-end
-echo "gain_margin_db = $&gain_margin_db"
-
-* closed loop: probe shorted, drive from vmid
-alter lref = 1e-15
-alter cref = 1e-18
-alter @vref_probe[acmag] = 0
+* closed loop, driven from vmid
+alter @iprobe[acmag] = 0
 alter @vmid[acmag] = 1
 ac dec 100 1k 1G
 let closed_db = db(v(vref)/v(vmid))

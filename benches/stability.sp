@@ -1,6 +1,6 @@
 stability: loop gain of both buffers in their real surroundings, code 8
 * The top level closes each buffer's loop inside the cell, so this bench wires the
-* blocks as gasket_biquad does and opens each loop at the buffer's inverting input.
+* blocks as gasket_biquad does and probes each loop at the buffer's inverting input.
 .param code=8
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
@@ -37,33 +37,31 @@ Xout vdd 0 vo out_inn vout ibout en miller_buffer
 Xwires 0 vref vo vout itune ibref ibout wire_loads
 Cload vout 0 1p
 
-* loop-gain probes: DC closed through L, AC injected through C
-Lref vref ref_inn 1G
-Cref ref_inject ref_inn 1
-Vref_probe ref_inject 0 dc 0 ac 1
-Lout vout out_inn 1G
-Cout out_inject out_inn 1
-Vout_probe out_inject 0 dc 0 ac 0
+* loop-gain probes at each buffer's inverting input, read by meas/loop_gain.py
+* Each output keeps every load it has in the filter, its own input gate among them.
+Vref_probe ref_inn vref dc 0 ac 1
+Iref_probe 0 vref dc 0 ac 0
+Vout_probe out_inn vout dc 0 ac 0
+Iout_probe 0 vout dc 0 ac 0
 
 .control
-ac dec 50 1k 1G
-let loop_ref = -v(vref)/v(ref_inn)
-let loop_ref_db = db(loop_ref)
-let loop_ref_deg = 180/pi*cph(loop_ref)
-meas ac ref_unity when loop_ref_db=0 fall=1
-meas ac ref_phase find loop_ref_deg at=ref_unity
-let pm_ref = 180 + ref_phase
-echo "pm_ref_deg = $&pm_ref"
+set wr_singlescale
+set wr_vecnames
 
+ac dec 50 1k 1G
+wrdata loop_ref_voltage.txt v(vref) v(ref_inn)
 alter @vref_probe[acmag] = 0
+alter @iref_probe[acmag] = 1
+ac dec 50 1k 1G
+wrdata loop_ref_current.txt i(vref_probe)
+
+alter @iref_probe[acmag] = 0
 alter @vout_probe[acmag] = 1
 ac dec 50 1k 1G
-let loop_out = -v(vout)/v(out_inn)
-let loop_out_db = db(loop_out)
-let loop_out_deg = 180/pi*cph(loop_out)
-meas ac out_unity when loop_out_db=0 fall=1
-meas ac out_phase find loop_out_deg at=out_unity
-let pm_out = 180 + out_phase
-echo "pm_out_deg = $&pm_out"
+wrdata loop_out_voltage.txt v(vout) v(out_inn)
+alter @vout_probe[acmag] = 0
+alter @iout_probe[acmag] = 1
+ac dec 50 1k 1G
+wrdata loop_out_current.txt i(vout_probe)
 .endc
 .end

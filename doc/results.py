@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results begin: written by doc/results.py -->"
 END = "<!-- results end -->"
-CONFIGS = ["biquad", "core", "dac", "buffer", "refbuf", "top"]
+CONFIGS = ["biquad", "core", "dac", "buffer", "refbuf", "top", "crossings"]
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 # rows whose figure compares the model with the transistors

@@ -2,16 +2,17 @@
 
 import math
 import re
+import tomllib
 
 import pytest
 
 from conftest import CASES, ROOT
 
-# The bench opens each buffer loop at its inverting input.
+# The bench probes each buffer loop at its inverting input, across a zero-volt source.
 BENCH_NODES = {"0": "vss", "ref_inn": "vref", "out_inn": "vout"}
 
-# Load, loop probes and wire loads that the bench adds around the top level
-BENCH_OWN = {"cload", "cref", "cout", "xwires"}
+# Load and wire loads that the bench adds around the top level
+BENCH_OWN = {"cload", "xwires"}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -171,3 +172,16 @@ def test_wire_loads_on_the_same_nets():
 def test_missing_wire_loads_fail():
     with pytest.raises(WiringError, match="no xwires instance"):
         wire_load_nets(CASES / "stability_bench_missing.sp")
+
+
+def simulated_blocks(config):
+    data = tomllib.loads(config.read_text())
+    stability = [bench for bench in data.get("bench", []) if bench["name"] == "stability"]
+    return data.get("library"), data.get("cell"), stability
+
+
+def test_crossing_rows_simulate_the_biquad_blocks_and_bench():
+    # signoff/crossings.toml repeats the biquad configuration's blocks, so that its rows judge the same circuit
+    library, cells, stability = simulated_blocks(ROOT / "signoff" / "crossings.toml")
+    assert (library, cells, stability) == simulated_blocks(ROOT / "signoff" / "biquad.toml")
+    assert len(stability) == 1

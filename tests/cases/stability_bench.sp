@@ -9,10 +9,10 @@ Xout vdd 0 vo out_inn vout ibout en miller_buffer
 CWvref vref 0 40f
 CWvo vo 0 20e-15
 Cload vout 0 1p
-Lref vref ref_inn 1G
-Cref ref_inject ref_inn 1
-Lout vout out_inn 1G
-Cout out_inject out_inn 1
+Vref_probe ref_inn vref dc 0 ac 1
+Iref_probe 0 vref dc 0 ac 0
+Vout_probe out_inn vout dc 0 ac 0
+Iout_probe 0 vout dc 0 ac 0
 .control
 ac dec 10 1k 1G
 .endc
