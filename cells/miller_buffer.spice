@@ -48,8 +48,9 @@ XCP vpb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF
 
 * compensation
 * Miller from first to out: neither node follows the supply, so the capacitor carries none.
+* In unity gain out also carries XM1's gate, about 0.6 pF beside the 1 pF load and its wiring.
 XRZ first cz vss sky130_fd_pr__res_high_po w=1 l=3  $ about 0.9 kohm, moves the zero into the left half plane
-XCC cz out sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ 1.25 pF, crossover near 40 MHz
+XCC cz out sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.57 pF against 1.6 pF on out, crossover near 30 MHz
 
 * enable
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ inverter
