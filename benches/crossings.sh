@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 rm -rf build/crossings
 mkdir -p build/crossings
 benches/record_runs.sh benches/crossings.toml build/crossings doc/crossings.rst \
-  "ss_cold ff_hot_low ff_hot_high sf_hot_high fs_hot_high ss_hot_rc_low ff_cold_rc_high" \
+  "ss_cold ff_hot_low ff_hot_high sf_hot_high fs_hot_high ss_hot_rc_low ss_cold_rc_low ff_cold_rc_high" \
   "ota tune stability power function stopband" 4 "make crossings" <<'TEXT'
 Corner crossings
 ================
