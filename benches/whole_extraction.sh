@@ -8,7 +8,7 @@ benches="tune noise thd"
 rm -rf build/whole
 mkdir -p build/whole
 
-# the biquad decks with the bench surroundings only: no estimated wire loads on the extraction
+# the biquad decks with the bench surroundings only, since the extraction holds the top cell's wiring
 for bench in $benches; do
   grep -q '^\.include benches/fixture\.inc$' "benches/$bench.sp" \
     || { echo "whole_extraction: benches/$bench.sp does not include benches/fixture.inc" >&2; exit 1; }
@@ -22,6 +22,6 @@ Whole extraction
 
 The tune, noise and thd benches of the filter run once at each of the five corners on
 the flat extraction of the whole drawn IP (gasket_biquad with its rings and routes),
-with the bench surroundings and no estimated wire loads. Mismatch samples are left
+with the bench surroundings and without benches/wire_loads.inc. Mismatch samples are left
 out. The lines below are signoff's own, unedited.
 TEXT

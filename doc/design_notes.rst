@@ -1064,3 +1064,51 @@ configuration's two faults took 119 s of wall time in the clean-clone run of
 78f1698, against 321 s before in a local ``make signoff`` of 927e44c. That
 run of .ci/run took 15 minutes on eight cores and 85 CPU-minutes in all, the
 six configurations 78 of them (biquad 72, top 3.8).
+
+Output buffer margin with its own input gate
+--------------------------------------------
+
+The stability, buffer and refbuf benches opened each buffer's loop at its
+inverting input, with 1 GH from the output to the cut gate and 1 F from an
+ideal AC source onto it. That keeps the closed loop's operating point, but the
+cut gate then hangs on the source and no longer loads the output. In unity
+gain the gate of XM1 sits on vout, about 0.6 pF beside the 1 pF load and its
+wiring (0.59 pF from 1 to 36 MHz on the extracted buffer at tt), so the benches
+read the output buffer's margin 4 to 5 degrees high: 66.2 degrees on the filter
+at tt, where the loop with its gate load has 61.6. At three crossings that the
+five sign-off corners leave out it fell below 55 degrees: 51.7 at ss, 70 °C and
+1.1 V with the passives low, 51.7 at ss, 0 °C and 1.1 V with the passives low,
+and 54.5 at ff, 70 °C and 1.1 V with the passives low (``signoff run
+signoff/crossings.toml`` on f28a010, extracted blocks). ``make crossings`` had
+judged the first and the last with the old bench and recorded 56.0 and 58.8
+degrees as met.
+
+Each loop is now probed at the cut by a zero-volt source and a current
+injection, after Tian et al. ("Striving for small-signal stability"), and
+meas/loop_gain.py combines the two AC runs into the loop gain, so both sides of
+the cut keep their loads. The three crossings are rows of their own in
+signoff/crossings.toml.
+
+XCC had been sized against the 1 pF alone. Two changes were tried on the
+buffer alone on the schematic (scratch copies of the cell, ``signoff sim`` at
+the corner named):
+
+1. A longer nulling resistor, XRZ of 5 um (about 1.5 kohm), moves the zero down
+   towards the output pole. It gave 64.4 degrees at ss, 70 °C and 1.1 V with
+   the passives low, but the loop flattens above the zero, and the gain margin
+   fell by 1.3 dB at ff_cold and by 2.3 dB at tt.
+2. XCC of 28 um (1.57 pF) in place of 25 um (1.25 pF) moves the crossover there
+   from 37 to 30 MHz. It gave 64.8 degrees and raised the gain margin by 2.0 dB
+   at ff_cold and 1.6 dB at tt.
+
+We kept the second. Extracted, the output buffer alone has 64.9 to 72.0
+degrees and 13.8 to 15.9 dB of gain margin at the five corners (``signoff run
+signoff/buffer.toml`` on a945d93), and on the whole filter the three crossing
+rows read 59.9, 60.2 and 62.6 degrees. Every crossing of ``make crossings``
+holds pm_out_buffer by at least 59.9 degrees (doc/crossings.rst, 0afc12c). The
+supply rejection from 1 MHz to 1 GHz is 29.96 dB at tt against 29.98 before,
+the noise 76.7 uV at tt, and output_offset with the fixed seeds 10.6 mV
+against 11.4 mV (``signoff sim`` of tune with 10 samples at tt). On the whole extraction the cutoff, noise and THD moved by at most
+15 kHz, 0.3 uV and 0.1 dB (doc/whole_extraction.rst). The buffer is drawn
+3 um wider (9,635 um²), and the macro's outline and the top cell's own wiring
+did not change (``make parasitics``).

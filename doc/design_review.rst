@@ -7,7 +7,8 @@ fixed plan added two cases (R2-1 and R2-2), and a review of the first cut, with
 its whole ``signoff run`` repeated and the supply ripple probed on every inner
 node, added R1 to R13. A review of the built filter, with the whole filter
 swept to 1 GHz, added R3-1 to R3-10. A review of the drawn blocks, with the supply
-rejection swept to 1 GHz and the output buffer probed, added R5-1 to R5-10. Every case below was worked through with numbers. The table gives the failing case, its severity, the fix taken
+rejection swept to 1 GHz and the output buffer probed, added R5-1 to R5-10. A
+double-injection measurement of both buffer loops on the whole extraction added R6-1. Every case below was worked through with numbers. The table gives the failing case, its severity, the fix taken
 into the design and the run that covers it. A run marked *not built yet* does
 not exist in the project, and its case stays open on ``signoff/pending``. Figures
 quoted are from ``signoff run`` on the configuration named, and say whether
@@ -415,3 +416,9 @@ they come from the schematic or the extraction.
        85 CPU-minutes, which leaves the variant about 15 minutes and 115
        CPU-minutes within the aim.
      - .ci/run's printed times in the clean-clone run of 78f1698.
+   * - R6-1
+     - The buffer benches cut each loop off its output, so XM1's 0.6 pF gate
+       went unseen: 51.7 degrees at ss, 70 °C, 1.1 V, low passives.
+     - moderate
+     - Double-injection probes; XCC 1.57 pF, from 1.25.
+     - signoff/crossings.toml rows, run of RUN.

@@ -64,7 +64,7 @@ def record(rows, command, status, log_tail):
         "=====================================",
         "",
         "Tones of 100 mVpp at the input of the whole filter (the extraction of every block",
-        "that signoff/biquad.toml gives a layout, the top level's estimated wire loads),",
+        "that signoff/biquad.toml gives a layout, the top cell's wiring from benches/wire_loads.inc),",
         "at tt and the code that the search picks. The gain is the output's",
         "fundamental against the input's. THD counts harmonics 2 to 5 that lie below",
         "the record's Nyquist frequency.",

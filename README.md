@@ -126,7 +126,7 @@ Every block is also drawn by its own script and signed off alone on its extracti
 | gasket_biquad | 174,714 um² (610 × 286 um) | signoff/top.toml | doc/gasket_biquad_layout.png |
 | biquad_core | 115,915 um² (436 × 266 um) | signoff/core.toml | doc/biquad_core_layout.png |
 | tune_dac | 14,792 um² | signoff/dac.toml | doc/tune_dac_layout.png |
-| miller_buffer | 9,435 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
+| miller_buffer | 9,635 um² | signoff/buffer.toml | doc/miller_buffer_layout.png |
 | ref_buffer | 10,456 um² | signoff/refbuf.toml | doc/ref_buffer_layout.png |
 
 ![Whole layout](doc/gasket_biquad_layout.png)
@@ -135,7 +135,7 @@ The four OTAs of the core form a 2 × 2 quad with common-centroid input pairs an
 
 ![Core layout](doc/biquad_core_layout.png)
 
-Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6.5 dB at 4 MHz instead of −3 dB, with −25.2 dBc of THD, and with −22.5 dBc of THD at 2 MHz (doc/large_signal.rst, `make large-signal`, extracted blocks). OTA4 keeps one tail, for the reasons in the design notes. The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`, extracted blocks), with the stopband among the benches. Every row holds there but pair_vgs (0.41 to 0.50 V), which is open on signoff/pending, and the plan's own OTA stretch targets, among them the OTA's systematic output current (52 nA against 50 nA at ff, 70 °C). The reference buffer's phase margin at fs, 70 °C and 1.3 V was found there and mended (design notes).
+Near the cutoff the filter compresses: a 100 mVpp tone at tt is passed with −6.5 dB at 4 MHz instead of −3 dB, with −25.2 dBc of THD, and with −22.3 dBc of THD at 2 MHz (doc/large_signal.rst, `make large-signal`, extracted blocks). OTA4 keeps one tail, for the reasons in the design notes. The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.rst (`make crossings`, extracted blocks), with the stopband among the benches. Every row holds there but pair_vgs (0.41 to 0.50 V), which is open on signoff/pending, and the plan's own OTA stretch targets, among them the OTA's systematic output current (52 nA against 50 nA at ff, 70 °C). The reference buffer's phase margin at fs, 70 °C and 1.3 V was found there and mended (design notes). The output buffer's phase margin is least at ss with the passives low and at ff, 70 °C and 1.1 V with the passives low, so those three crossings are also rows of their own in CI (signoff/crossings.toml).
 
 ## Model
 
@@ -148,7 +148,7 @@ model/ota_ls.va is a Verilog-A model of ota_ls, compiled by OpenVAF. The `model`
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, draws every block, compiles the model, then runs every bench of signoff/biquad.toml once at tt on the drawn blocks' extractions and prints its figures (build/results.txt); it fails when a bench prints no figures, and a missed row is printed as such without stopping it |
-| `make check` | runs pytest on the measurement code, draws every block, runs `signoff run` whole on every configuration (biquad, core, dac, buffer, refbuf, top), then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
+| `make check` | runs pytest on the measurement code, draws every block, runs `signoff run` whole on every configuration (biquad, core, dac, buffer, refbuf, top, crossings), then prints signoff/pending; it fails on a test failure and on SIGNOFF FAIL or ERROR |
 | `make layout` | draws biquad_core, tune_dac, miller_buffer and ref_buffer, then the top cell gasket_biquad, into build/layout/; `make layout-png` redraws their pictures in doc/ |
 | `make lef` | writes the LEF abstract of the macro with Magic into build/lef/gasket_biquad.lef |
 | `make parasitics` | extracts the whole IP and the leaves and prints the top cell's own wiring on each net that benches/wire_loads.inc loads, and the couplings that the datasheet lists |

@@ -178,7 +178,7 @@ Every block is also drawn and signed off alone, each clean in Magic DRC and KLay
 | gasket_biquad | 174,714 um² | signoff/top.toml | the blocks, Cmid as 2 × 2 units, the supply rings, hand-placed routes, pins on two edges |
 | biquad_core | 115,915 um² | signoff/core.toml | four OTAs in a 2 × 2 quad with common-centroid input pairs and interdigitated mirrors, each in its own guard ring; the sixteen tail units and their diode in one common-centroid strip; C1 and C2 in one array of unit capacitors with a ring of dummies |
 | tune_dac | 14,792 um² | signoff/dac.toml | the 28 unit sources in one common-centroid array with a dummy at each row end; the reference diode and the two bias copies interdigitated finger by finger; the code and enable gates on the edge that faces the digital pins |
-| miller_buffer | 9,435 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, the filter and nulling resistors as serpentines, its capacitors in columns over the rows |
+| miller_buffer | 9,635 um² | signoff/buffer.toml | interleaved input pair, folding sources and nfet mirror, the bias copies centred on their diode, the filter and nulling resistors as serpentines, its capacitors in columns over the rows |
 | ref_buffer | 10,456 um² | signoff/refbuf.toml | drawn by the same script as miller_buffer from its own cell file, its pfet well beside the nfet row |
 
 ## Views
