@@ -1,8 +1,8 @@
 # gasket-biquad
 
-gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130 for an optical-link transceiver. It band-limits the received-power and diagnostics path ahead of a monitor ADC. A 4-bit code trims its Butterworth cutoff to 4 MHz within 5 % at every corner. It runs from one supply of 1.1 V to 1.3 V over 0 °C to 70 °C, and because it sits beside a SerDes digital core, supply rejection is its most important figure. It ships as one drawn macro of 0.175 mm² with its LEF abstract and a Verilog blackbox, for a chip team to place.
+gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130 for an optical-link transceiver. It band-limits the received-power and diagnostics path ahead of a monitor ADC. A 4-bit code, picked at each corner, trims its Butterworth cutoff to 4 MHz within 5 % at every corner. It runs from one supply of 1.1 V to 1.3 V over 0 °C to 70 °C, and because it sits beside a SerDes digital core, supply rejection is its most important figure. It ships as one drawn macro of 0.175 mm² with its LEF abstract and a Verilog blackbox, for a chip team to place.
 
-Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. OTA1 and OTA2 sit in parallel on (vin, vo), so each sees only the error between input and output. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage Miller buffers drive the 1 pF output load and the core's mid-rail reference, each designed for its own load. The output buffer has a folded-cascode first stage and an nfet output device against a pfet load whose gate is held to vdd, so neither its second stage nor its compensation capacitor follows the supply, and the filter keeps about 30 dB of supply rejection up to 1 GHz. The reference buffer keeps cascode compensation with a small second stage for its gate load.
+Four level-shifter-mirror OTAs and two MIM capacitors form a two-integrator-loop biquad. OTA1 and OTA2 sit in parallel on (vin, vo), so each sees only the error between input and output. A binary pfet current-steering DAC on a fixed base current sets the OTA tail currents, so one code step moves the cutoff by about 7 %. Two unity-gain two-stage Miller buffers drive the 1 pF output load and the core's mid-rail reference, each designed for its own load. The output buffer has a folded-cascode first stage and an nfet output device against a pfet load whose gate is held to vdd, so neither its second stage nor its compensation capacitor follows the supply, and at the five sign-off corners the filter keeps about 29 dB of supply rejection from 1 MHz to 1 GHz, less at 70 °C with fast transistors. The reference buffer keeps cascode compensation with a small second stage for its gate load.
 
 ## Block diagram
 
@@ -111,7 +111,7 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 
 The rows that the specification marks as extracted (cutoff, DC gain, peaking, supply rejection at 100 kHz, noise) run on the extracted blocks, as every bench that holds a drawn block does. ota_offset_mismatch reads 1.33 mV with the fixed seeds of this run and 2.06 mV over 100 samples, so σ is near 2 mV. The `ota` bench also prints the plan's own stretch targets for one OTA at code 8, of which the gain, the phase lag at 4 MHz, gm at code 15 and the gm ratio are missed (signoff/pending).
 
-The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 5 at sf_cold and 6 at fs_cold, so four codes are spare at the slow end and three at the fast end. The supply current at tt is 397 uA at the best code (366 uA before the output buffer was redesigned for supply rejection) and 472 uA at code 15. The supply rejection from vdd to vout stays at least 29.3 dB from 1 MHz to 1 GHz at every corner (fs_cold), least near 5 MHz, where vo takes vref's ripple through the core's band-pass; the output buffer alone keeps 30.3 dB and was at 2.3 dB before. The output noise is 71 to 80 uV (145 uV before), and the stopband keeps at least 43.0 dB from 50 MHz to 1 GHz (ff_cold). The top configuration judges the same rows on the whole extraction, rings and routes included, and finds 29.3 dB and 43.0 dB. The tune, noise and thd benches also run there at the five corners (`make whole-extraction`, doc/whole_extraction.rst): the cutoff, noise and THD agree with the biquad configuration's, whose top level carries the extracted wire loads, to within 0.6 kHz, 0.01 uV and 0.01 dB.
+The search picks code 6 at tt, 11 at ss_hot, 3 at ff_cold, 5 at sf_cold and 6 at fs_cold, so four codes are spare at the slow end and three at the fast end. The supply current at tt is 397 uA at the best code (366 uA before the output buffer was redesigned for supply rejection) and 472 uA at code 15. The supply rejection from vdd to vout stays at least 29.3 dB from 1 MHz to 1 GHz at the five sign-off corners (least at fs_cold), least near 5 MHz, where vo takes vref's ripple through the core's band-pass, and it is lower there at 70 °C with fast transistors, a crossing that those corners leave out; the output buffer alone keeps 30.3 dB and was at 2.3 dB before. The output noise is 71 to 80 uV (145 uV before), and the stopband keeps at least 43.0 dB from 50 MHz to 1 GHz (ff_cold). The top configuration judges the same rows on the whole extraction, rings and routes included, and finds 29.3 dB and 43.0 dB. The tune, noise and thd benches also run there at the five corners (`make whole-extraction`, doc/whole_extraction.rst): the cutoff, noise and THD agree with the biquad configuration's, whose top level carries the extracted wire loads, to within 0.6 kHz, 0.01 uV and 0.01 dB.
 
 ![Cutoff against tuning code](doc/cutoff_vs_code.png)
 

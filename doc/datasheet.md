@@ -1,6 +1,6 @@
 # gasket-biquad datasheet
 
-gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130. It band-limits the received-power and diagnostics path of an optical-link transceiver ahead of a monitor ADC. A 4-bit code trims its Butterworth cutoff to 4 MHz within 5 % at every corner, and its supply rejection is held high because it sits beside a SerDes digital core.
+gasket-biquad is a tunable second-order gm-C low-pass filter, a hard IP block on SKY130. It band-limits the received-power and diagnostics path of an optical-link transceiver ahead of a monitor ADC. A 4-bit code, picked at each corner, trims its Butterworth cutoff to 4 MHz within 5 % at every corner, and its supply rejection is held high because it sits beside a SerDes digital core.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ With en low the tuning DAC stops every bias current: the OTA tails are held at v
 
 ## Tuning
 
-The integrator gm and so the cutoff rise by about 7 % a code. An integrator picks the code whose cutoff lies nearest 4 MHz at its own corner, for example by a one-time trim against a test tone. In the run below the search chose code 6 at tt, 11 at ss_hot, 3 at ff_cold, 5 at sf_cold and 6 at fs_cold.
+The integrator gm and so the cutoff rise by about 7 % a code. The OTA input pairs run in weak inversion on a fixed tail current, so the cutoff falls as the temperature rises and moves with the supply, and the code whose cutoff lies nearest 4 MHz moves with them. The code must therefore be picked at the operating temperature and supply, and picked again when they move: a code held from one trim does not keep the cutoff within 5 % over the temperature range. At tt, for example, code 6 gives 4.01 MHz at 27 °C and 1.2 V, but 3.61 MHz at 70 °C and 1.1 V and 4.26 MHz at 0 °C and 1.3 V, where codes 8 and 5 lie nearest 4 MHz (extracted blocks, `signoff sim signoff/biquad.toml tune --corner tt` on a945d93, with `--at temp=0,70 --at vdd=1.1,1.3` for the other conditions). In the run below the search chose code 6 at tt, 11 at ss_hot, 3 at ff_cold, 5 at sf_cold and 6 at fs_cold.
 
 ![Cutoff against tuning code at five corners, extracted](cutoff_vs_code.png)
 
@@ -123,7 +123,7 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 
 ![Supply rejection against frequency at five corners, extracted](psrr_vs_frequency.png)
 
-Ripple on vdd from a neighbouring digital core is rejected by at least 29.3 dB from 1 MHz to 1 GHz at every corner (row psrr_wide, and top_psrr_wide on the whole extraction), and by 53 dB or more at 100 kHz. The least rejection lies near 5 MHz, where the core passes vref's ripple to vo. The output buffer alone keeps at least 30.3 dB over the same band with its bias fed as the DAC feeds it (row buffer_psrr_wide).
+Ripple on vdd from a neighbouring digital core is rejected by at least 29.3 dB from 1 MHz to 1 GHz at the five sign-off corners (row psrr_wide, and top_psrr_wide on the whole extraction), and by 53 dB or more at 100 kHz. At 70 °C with fast transistors, which those corners do not pair, the rejection near 5 MHz is lower. The least rejection lies near 5 MHz, where the core passes vref's ripple to vo. The output buffer alone keeps at least 30.3 dB over the same band with its bias fed as the DAC feeds it (row buffer_psrr_wide).
 
 ![Output noise density at five corners, extracted](noise_density.png)
 
