@@ -258,7 +258,7 @@ they come from the schematic or the extraction.
        Verilog blackbox with the power pins under USE_POWER_PINS.
      - ``signoff run signoff/top.toml`` (DRC, LVS, LEF, extraction, its rows
        on the whole extraction and the pin-swap fault) in the clean-clone
-       run of 78f1698; ``tests/test_views.py`` holds the blackbox and the
+       run of 6ab9616; ``tests/test_views.py`` holds the blackbox and the
        layout's pins to the top level's ports.
    * - R3-6
      - A stopband row from 40 MHz has no margin even on an ideal response.
@@ -281,7 +281,7 @@ they come from the schematic or the extraction.
        bench surroundings without them (benches/surroundings.inc).
      - The top configuration's LVS passes on a clean tree, and its planted
        pin swap (vmid and iref labels exchanged) fails it, in the clean-clone
-       run of 78f1698; pytest ``tests/test_parasitics.py``.
+       run of 6ab9616; pytest ``tests/test_parasitics.py``.
    * - R3-8
      - The Miller-capacitor fault patched the cell file with no build step, so
        once the buffer was drawn it could no longer be caught.
@@ -311,8 +311,8 @@ they come from the schematic or the extraction.
        iref between, and vin runs under the capacitor array's vss plate
        between vss lines. The extraction gives 0.00 fF from vin to vout,
        0.07 fF to vref and 10.2 fF to vo (datasheet, Layout).
-     - ``top_stopband`` (43.0 dB at ff_cold) and ``top_psrr_wide`` (29.3 dB
-       at fs_cold) at five corners in the clean-clone run of 78f1698;
+     - ``top_stopband`` (45.0 dB at ff_cold) and ``top_psrr_wide`` (29.2 dB
+       at fs_cold) at five corners in the clean-clone run of 6ab9616;
        ``make parasitics`` for the coupling list.
    * - R5-1
      - Swept to 1 GHz, the drawn filter rejected the supply by 17 to 21 dB from
@@ -375,10 +375,10 @@ they come from the schematic or the extraction.
      - Budgeted by parts: the buffer alone at least 26 dB (own row), vo at
        least 30 dB (own stretch row, printed), and at most 15 fF from vdd into
        vout, which the whole extraction gives as 9.1 fF (``make
-       parasitics``). The filter keeps 29.3 dB from 1 MHz to 1 GHz on the
+       parasitics``). The filter keeps 29.2 dB from 1 MHz to 1 GHz on the
        drawn leaves and on the whole extraction alike.
      - ``buffer_psrr_wide``, ``psrr_wide_vo``, ``psrr_wide`` and
-       ``top_psrr_wide`` in the clean-clone run of 78f1698; the coupling list
+       ``top_psrr_wide`` in the clean-clone run of 6ab9616; the coupling list
        of the datasheet.
    * - R5-7
      - The buffer's benches fed ibias from an ideal source, hiding the DAC
@@ -395,7 +395,7 @@ they come from the schematic or the extraction.
        first stage.
      - serious
      - With plain Miller compensation the gain margin no longer rests on the
-       cascode's gm, so the pair's current serves the noise alone. The buffer has a gain margin of 12.0 dB at worst and a phase margin of 61 degrees (run of 36d1a27), the supply current at tt is 397 uA against 366 uA before.
+       cascode's gm, so the pair's current serves the noise alone. Measured with its input gate on vout, the buffer has a gain margin of 13.8 dB and a phase margin of 64.9 degrees at worst (clean-clone run of 6ab9616), and the supply current at tt is 397 uA against 366 uA before.
      - ``buffer_gain_margin`` (own, at least 10 dB), ``buffer_pm``,
        ``noise_budget``, ``supply_current``.
    * - R5-9
@@ -411,14 +411,17 @@ they come from the schematic or the extraction.
        small configurations beside the biquad one, and the planted tail fault
        reruns the OTA fit alone (bench ``fit``) rather than the model filters,
        which took the biquad configuration's two faults from 321 s (a local
-       make signoff of 927e44c) to 119 s. The six configurations took
-       78 CPU-minutes and the whole of CI 15 minutes on eight cores and
-       85 CPU-minutes, which leaves the variant about 15 minutes and 115
+       make signoff of 927e44c) to 119 s. The crossings configuration adds
+       about 1 CPU-minute. The seven configurations took 119 CPU-minutes and
+       the whole of CI 21 minutes on eight cores and 127 CPU-minutes, against
+       15 minutes and 85 CPU-minutes for the six of 78f1698, though one tune
+       and two thd runs at tt alone take 60 CPU-seconds on this design and 76
+       on f28a010's. That leaves the variant about 9 minutes and 73
        CPU-minutes within the aim.
-     - .ci/run's printed times in the clean-clone run of 78f1698.
+     - .ci/run's printed times in the clean-clone run of 6ab9616.
    * - R6-1
      - The buffer benches cut each loop off its output, so XM1's 0.6 pF gate
        went unseen: 51.7 degrees at ss, 70 °C, 1.1 V, low passives.
      - moderate
      - Double-injection probes; XCC 1.57 pF, from 1.25.
-     - signoff/crossings.toml rows, run of RUN.
+     - signoff/crossings.toml rows, clean-clone run of 6ab9616.

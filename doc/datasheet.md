@@ -56,47 +56,47 @@ The integrator gm and so the cutoff rise by about 7 % a code. The OTA input pair
 Every row of the specification and every row of the project's own is listed with its limit, its worst figure over the corners it is judged at, that corner, and what simulated it. "Extracted" means the Magic extraction (capacitance only) of every block the bench holds: the core, the tuning DAC and both buffers, with the top level as a schematic with Cmid and the top cell's own wiring taken from the whole extraction. "Whole extraction" means the flat extraction of the whole drawn macro, rings and routes included, which the top configuration simulates. A row that names blocks says which are extracted and which are schematics. "Model against extracted" is the Verilog-A model filter against the extracted transistors. Mismatch rows run 10 fixed-seed samples. Stretch rows gate nothing. A row still unmet is shown as missed with its reason from signoff/pending.
 
 <!-- results begin: written by doc/results.py -->
-Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf, top) of commit 78f1698, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (15 minutes on eight cores and 85 CPU-minutes in all, of which the six configurations took 78). Every block that a bench holds is extracted unless the row says otherwise, and the top configuration's rows are judged on the whole extraction. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer, refbuf and top
+Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, refbuf, top, crossings) of commit 6ab9616, made by .ci/run on a clean clone with an empty HOME on 2026-12-26 (21 minutes on eight cores and 127 CPU-minutes in all, of which the seven configurations took 119). Every block that a bench holds is extracted unless the row says otherwise, and the top configuration's rows are judged on the whole extraction. That run ended SIGNOFF OPEN biquad, with only the rows on signoff/pending unmet and both planted faults caught, and SIGNOFF PASS core, dac, buffer, refbuf, top and crossings
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 38.932 dB | tt | extracted | met |
-| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 34.558 dB | ff_cold | extracted | met |
-| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.1159 MHz | ff_cold | extracted | met |
-| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.5143 % | ff_cold | extracted | met |
+| function_typical: Whole filter passes 400 kHz and rejects 20 MHz, typical corner | at least 20 dB | 39.479 dB | tt | extracted | met |
+| function: Whole filter passes 400 kHz and rejects 20 MHz | at least 20 dB | 34.908 dB | ff_cold | extracted | met |
+| cutoff: Cutoff at the best code, extracted | at least 3.8, at most 4.2 MHz | 4.1117 MHz | ff_cold | extracted | met |
+| code_step: Largest cutoff step between adjacent codes | at most 8 % | 7.5009 % | ff_cold | extracted | met |
 | dc_gain: DC gain at the best code, extracted | at least -0.5, at most 0.5 dB | -0.018132 dB | ss_hot | extracted | met |
-| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.052861 dB | ff_cold | extracted | met |
-| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 53.871 dB | fs_cold | extracted | met |
-| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 44.646 dB | fs_cold | extracted | met (stretch) |
-| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -58.674 dBc | fs_cold | extracted | met |
-| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -48.113 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
-| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 79.742 uV | ss_hot | extracted | met |
-| pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 104.35 deg | fs_cold | extracted | met |
-| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 62.001 deg | ff_cold | extracted | met |
-| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.898 us | ss_hot | extracted | met |
+| peaking: Passband peaking at the best code, extracted | at most 0.5 dB | 0.05219 dB | ff_cold | extracted | met |
+| psrr_100k: Supply to output rejection at 100 kHz, extracted | at least 30 dB | 53.884 dB | fs_cold | extracted | met |
+| psrr_1m: Supply to output rejection at 1 MHz | at least 30 dB | 44.902 dB | fs_cold | extracted | met (stretch) |
+| thd: THD, 100 mVpp at 100 kHz | at most -40 dBc | -58.595 dBc | fs_cold | extracted | met |
+| thd_200mvpp: THD, 200 mVpp at 100 kHz | at most -40 dBc | -47.994 dBc | fs_cold vpp=0.2 | extracted | met (stretch) |
+| noise: Integrated output noise, 10 kHz to 10 MHz, from .noise, extracted | at most 250 uV | 79.457 uV | ss_hot | extracted | met |
+| pm_ref_buffer: Phase margin of the reference buffer with its real load | at least 55 deg | 104.16 deg | fs_cold | extracted | met |
+| pm_out_buffer: Phase margin of the output buffer with its real load | at least 55 deg | 65.353 deg | ff_cold | extracted | met |
+| startup: Output within 1% of its final DC value after a 10 us supply ramp with enable | at most 20 us | 12.899 us | ss_hot | extracted | met |
 | supply_current: Supply current at the best code | at most 600 uA | 396.77 uA | tt | extracted | met |
-| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 2.026 % | fs_cold | model against extracted | met |
-| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 3.9141 MHz | tt sample 1 | extracted | met |
-| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.055224 dB | tt sample 4 | extracted | met |
-| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.072168 dB | tt sample 10 | extracted | met |
-| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 50.351 dB | tt sample 8 | extracted | met |
-| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -60.494 dBc | tt sample 8 | extracted | met |
-| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 43.029 dB | ff_cold | extracted | met |
-| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.7389 % | tt sample 5 | extracted | met |
-| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.75664 | ff_cold | extracted | met |
-| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.13898 dB | ff_cold sample 10 | extracted | met |
-| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -48.254 dBc | fs_cold sample 8 | extracted | met |
+| model_agreement: Model cutoff against the transistors, worst of codes 0, 8 and 15 | at most 3 % | 2.04 % | fs_cold | model against extracted | met |
+| cutoff_mismatch: Cutoff at the best code, with mismatch | at least 3.8, at most 4.2 MHz | 3.9068 MHz | tt sample 7 | extracted | met |
+| dc_gain_mismatch: DC gain at the best code, with mismatch | at least -0.5, at most 0.5 dB | -0.057699 dB | tt sample 4 | extracted | met |
+| peaking_mismatch: Passband peaking at the best code, with mismatch | at most 0.5 dB | 0.072973 dB | tt sample 10 | extracted | met |
+| psrr_100k_mismatch: Supply rejection at 100 kHz, with mismatch | at least 30 dB | 49.583 dB | tt sample 8 | extracted | met |
+| thd_mismatch: THD, 100 mVpp at 100 kHz, with mismatch | at most -40 dBc | -59.633 dBc | tt sample 8 | extracted | met |
+| stopband: Least attenuation from 50 MHz to 1 GHz at the best code | at least 40 dB | 45.015 dB | ff_cold | extracted | met |
+| code_step_mismatch: Largest cutoff step between adjacent codes, with mismatch | at most 8 % | 7.7238 % | tt sample 5 | extracted | met |
+| q_window: Q at the best code | at least 0.7, at most 0.78 | 0.75655 | ff_cold | extracted | met |
+| peaking_mismatch_ff_cold: Passband peaking at the best code, with mismatch, ff_cold | at most 0.5 dB | 0.14029 dB | ff_cold sample 10 | extracted | met |
+| thd_mismatch_fs_cold: THD, 100 mVpp at 100 kHz, with mismatch, fs_cold | at most -40 dBc | -47.356 dBc | fs_cold sample 8 | extracted | met |
 | pair_vgs: Input pair VGS at the 0.6 V common mode, code 8, fs_cold | at most 0.4 V | 0.50557 V | fs_cold | extracted tune_dac, schematic ota_ls, tail_diode | missed; pending: 0.506 V at fs_cold against 0.40 V; a shorter pair gains nothing, a doubled pair 25 mV and a fifth less tail current 10 mV (three attempts in the design notes); THD at fs_cold with mismatch is met |
-| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 53.871 dB | fs_cold | extracted | met (stretch) |
-| psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code | at least 20 dB | 29.262 dB | fs_cold | extracted | met |
-| psrr_wide_vo: Least supply rejection from vdd to vo, 1 MHz to 1 GHz, the core's share of the output's budget | at least 30 dB | 30.122 dB | fs_cold | extracted | met (stretch) |
-| noise_budget: Integrated output noise, 10 kHz to 10 MHz, within the filter's own budget | at most 100 uV | 79.742 uV | ss_hot | extracted | met |
-| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 11.371 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 11.4 mV at 3 sigma over ten samples at tt (stretch, at most 10; between 7.96 and 13.1 mV as each redrawn layout met the fixed seeds in a new device order: 10.5 mV before the blocks were packed, 10.9 mV before the output buffer's redesign, 13.1 mV before the tail capacitors); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
+| psrr_100k_goal: Supply rejection at 100 kHz, with margin over the specification's 30 dB | at least 40 dB | 53.884 dB | fs_cold | extracted | met (stretch) |
+| psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code | at least 20 dB | 29.232 dB | fs_cold | extracted | met |
+| psrr_wide_vo: Least supply rejection from vdd to vo, 1 MHz to 1 GHz, the core's share of the output's budget | at least 30 dB | 30.121 dB | fs_cold | extracted | met (stretch) |
+| noise_budget: Integrated output noise, 10 kHz to 10 MHz, within the filter's own budget | at most 100 uV | 79.457 uV | ss_hot | extracted | met |
+| output_offset: Output offset vout - vin at DC, 3 sigma about the mean, with mismatch | at most 10 mV | 10.63 mV | tt, 3sigma of 10 samples | extracted | missed (stretch); pending: output_offset 10.6 mV at 3 sigma over ten samples at tt (stretch, at most 10; between 7.96 and 13.1 mV as each redrawn layout met the fixed seeds in a new device order: 11.4 mV before the output buffer's Miller capacitor was enlarged, 10.5 mV before the blocks were packed, 10.9 mV before the output buffer's redesign, 13.1 mV before the tail capacitors); five attempts in the design notes (attempts on the output offset) reach 6.83 mV only with the OTA mirrors at four times their area, which needs a new capacitor ratio and leaves a code step of 8.03 % at fs_cold |
 | powerdown: Supply current with enable low, less the bench's 10 uA reference | at most 1 uA | 0.01708 uA | fs_cold | extracted | met |
 | powerdown_fs_hot: Supply current with enable low, less the bench's reference, fs at 70 C and 1.3 V | at most 1 uA | 0.94756 uA | fs_cold temp=70 vdd=1.3 | extracted | met |
 | powerdown_hot: Supply current with enable low, less the bench's reference, ff at 70 C | at most 1 uA | 0.27115 uA | ff_cold temp=70 | extracted | met |
 | supply_code15: Supply current at code 15, the highest | at most 600 uA | 472.24 uA | tt | extracted | met (stretch) |
-| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 55.06 dB | fs_cold | extracted | met |
+| buffer_psrr_100k: Supply rejection of one buffer in unity gain at 100 kHz | at least 46 dB | 55.071 dB | fs_cold | extracted | met |
 | ota_supply: OTA input-referred supply sensitivity at 100 kHz, code 8 | at most 2.5 mV/V | 0.29448 mV/V | ff_cold | extracted tune_dac, schematic ota_ls, tail_diode | met |
 | ota_gain: OTA DC gain, gm times output resistance, code 8 | at least 52 dB | 47.35 dB | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
 | ota_phase_lag: Phase lag of the OTA transconductance at 4 MHz, code 8 | at most 8 deg | 9.9236 deg | ss_hot | extracted tune_dac, schematic ota_ls, tail_diode | missed (stretch); pending: the ota bench misses the plan's own stretch targets: ota_gain 47.4 dB at ss_hot (52), ota_phase_lag 9.92 deg at ss_hot (8), ota_gm_code15 211 uS at ss_hot (303, set for the first cut's capacitors) and ota_gm_ratio 1.85 at sf_cold (2.0); the attempts in the design notes (attempts on the OTA targets at code 8) reach 53.7 dB with longer cascodes at the cost of lag, supply rejection and code step, 8.25 deg with a smaller nfet shifter, and a ratio of 1.875 |
@@ -108,22 +108,25 @@ Run: signoff run on every configuration in signoff/ (biquad, core, dac, buffer, 
 | ota_alone_vs_core: gm of ota_ls alone against the OTAs in the drawn core, code 8 | at most 2 % | 0.629 % | fs_cold | schematic against extracted | met |
 | core_peaking: Passband peaking of the extracted core alone, at the tail current of code 8 | at most 0.5 dB | 0.11223 dB | ff_cold | extracted | met |
 | dac_step: Largest step of itune between adjacent codes, extracted DAC into the tail diode | at most 8 % | 7.7741 % | sf_cold | extracted | met |
-| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 61.56 deg | ff_cold | extracted | met |
-| buffer_psrr_wide: Least supply rejection of the buffer in unity gain, 1 MHz to 1 GHz, with 1 pF, its vout wiring and the DAC's bias copy | at least 26 dB | 30.266 dB | ss_hot | extracted | met |
-| buffer_gain_margin: Gain margin of the buffer's loop with 1 pF, its vout wiring and the DAC's bias copy | at least 10 dB | 12.132 dB | ff_cold | extracted | met |
-| buffer_noise: Output noise of the buffer in unity gain, 10 kHz to 10 MHz, with the DAC's bias copy | at most 60 uV | 48.407 uV | ss_hot | extracted | met (stretch) |
-| refbuf_pm: Phase margin of the extracted reference buffer with the vref gates of OTA3 and OTA4 and its vref wiring | at least 55 deg | 104.2 deg | fs_cold | extracted | met |
+| buffer_pm: Phase margin of the extracted output buffer with 1 pF and its vout wiring | at least 55 deg | 64.941 deg | ff_cold | extracted | met |
+| buffer_psrr_wide: Least supply rejection of the buffer in unity gain, 1 MHz to 1 GHz, with 1 pF, its vout wiring and the DAC's bias copy | at least 26 dB | 30.574 dB | ss_hot | extracted | met |
+| buffer_gain_margin: Gain margin of the buffer's loop with 1 pF, its vout wiring and the DAC's bias copy | at least 10 dB | 13.833 dB | ff_cold | extracted | met |
+| buffer_noise: Output noise of the buffer in unity gain, 10 kHz to 10 MHz, with the DAC's bias copy | at most 60 uV | 48.153 uV | ss_hot | extracted | met (stretch) |
+| refbuf_pm: Phase margin of the extracted reference buffer with the vref gates of OTA3 and OTA4 and its vref wiring | at least 55 deg | 104.01 deg | fs_cold | extracted | met |
 | refbuf_peaking: Closed-loop peaking from the buffer's input to vref, 1 MHz to 1 GHz, with the vref gates of OTA3 and OTA4 and its vref wiring | at most 1 dB | -0.26167 dB | ff_cold | extracted | met |
-| refbuf_gain_margin: Gain margin of the reference buffer's loop with the vref gates of OTA3 and OTA4 and its vref wiring | at least 10 dB | 14.923 dB | sf_cold | extracted | met |
-| top_psrr_100k: Supply to output rejection at 100 kHz at the best code, whole IP extracted | at least 30 dB | 53.861 dB | fs_cold | whole extraction | met |
-| top_stopband: Least attenuation from 50 MHz to 1 GHz at the best code, whole IP extracted | at least 40 dB | 43.017 dB | ff_cold | whole extraction | met |
-| top_psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code, whole IP extracted | at least 20 dB | 29.27 dB | fs_cold | whole extraction | met |
+| refbuf_gain_margin: Gain margin of the reference buffer's loop with the vref gates of OTA3 and OTA4 and its vref wiring | at least 10 dB | 15.164 dB | sf_cold | extracted | met |
+| top_psrr_100k: Supply to output rejection at 100 kHz at the best code, whole IP extracted | at least 30 dB | 53.874 dB | fs_cold | whole extraction | met |
+| top_stopband: Least attenuation from 50 MHz to 1 GHz at the best code, whole IP extracted | at least 40 dB | 45.003 dB | ff_cold | whole extraction | met |
+| top_psrr_wide: Least supply rejection from vdd to vout, 1 MHz to 1 GHz, at the best code, whole IP extracted | at least 20 dB | 29.24 dB | fs_cold | whole extraction | met |
 | top_area: Area of the whole IP, rings included | at most 200000 um2 | 1.7471e+05 um2 | the bounding box of gasket_biquad | drawn layout | met |
+| pm_out_buffer_ss_hot_rc_low: Phase margin of the output buffer with its real load, ss at 70 C and 1.1 V, passives low | at least 55 deg | 59.917 deg | ss_hot_rc_low | extracted | met |
+| pm_out_buffer_ss_cold_rc_low: Phase margin of the output buffer with its real load, ss at 0 C and 1.1 V, passives low | at least 55 deg | 60.185 deg | ss_cold_rc_low | extracted | met |
+| pm_out_buffer_ff_hot_low: Phase margin of the output buffer with its real load, ff at 70 C and 1.1 V, passives low | at least 55 deg | 62.551 deg | ff_hot_low | extracted | met |
 <!-- results end -->
 
 ![Supply rejection against frequency at five corners, extracted](psrr_vs_frequency.png)
 
-Ripple on vdd from a neighbouring digital core is rejected by at least 29.3 dB from 1 MHz to 1 GHz at the five sign-off corners (row psrr_wide, and top_psrr_wide on the whole extraction), and by 53 dB or more at 100 kHz. At 70 °C with fast transistors, which those corners do not pair, the rejection near 5 MHz is lower. The least rejection lies near 5 MHz, where the core passes vref's ripple to vo. The output buffer alone keeps at least 30.3 dB over the same band with its bias fed as the DAC feeds it (row buffer_psrr_wide).
+Ripple on vdd from a neighbouring digital core is rejected by at least 29.2 dB from 1 MHz to 1 GHz at the five sign-off corners (row psrr_wide, and top_psrr_wide on the whole extraction), and by 53 dB or more at 100 kHz. The least rejection lies near 5 MHz, where the core passes vref's ripple to vo. At 70 °C with fast transistors, which those corners do not pair, the rejection near 5 MHz is lower. The output buffer alone keeps at least 30.6 dB over the same band with its bias fed as the DAC feeds it (row buffer_psrr_wide).
 
 ![Output noise density at five corners, extracted](noise_density.png)
 
